@@ -1,0 +1,24 @@
+pitmon sensor core, PTAT difference over temperature
+
+* supply and reference current
+vsupply vdd_source 0 {vdd}
+rsupply vdd_source VDD 10
+iref IREF 0 2u
+rref IREF 0 50meg
+
+xcore VDD 0 IREF E1 E8 VBP VBC sensor_core
+
+* amplifier input capacitance
+cload1 E1 0 4p
+cload8 E8 0 4p
+
+.dc temp -40 125 1
+
+.control
+set num_threads=1
+save v(e1) v(e8)
+run
+wrdata core_dc.dat v(e1)-v(e8)
+.endc
+
+.end

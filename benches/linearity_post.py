@@ -1,0 +1,88 @@
+#!/usr/bin/env python3
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "model"))
+from fit import FitError, clip_sweep, nonlinearity, read_columns, read_sweep  # noqa: E402
+
+LOW_C = -40.0
+HIGH_C = 125.0
+FILTER_TEMPERATURES = 3
+LEVEL_SPREAD_V = 1e-3
+
+
+def filter_transfer(path):
+    table = read_columns(path, 3)
+    temperatures = np.unique(np.round(table[:, 0], 6))
+    if temperatures.size != FILTER_TEMPERATURES:
+        raise FitError(f"{path}: {temperatures.size} temperatures, {FILTER_TEMPERATURES} expected")
+
+    gains = []
+    offsets = []
+    for temperature in temperatures:
+        rows = table[np.round(table[:, 0], 6) == temperature]
+        vin, vout = rows[:, 1], rows[:, 2]
+        if vin.size < 2 or np.ptp(vin) < LEVEL_SPREAD_V:
+            raise FitError(f"{path}: fewer than two input levels at {temperature:g} C")
+        gain, offset = np.polyfit(vin, vout, 1)
+        gains.append(gain)
+        offsets.append(offset)
+    return temperatures, np.array(gains), np.array(offsets)
+
+
+def measure(folder):
+    dc_path = folder / "linearity_dc.dat"
+    temperatures, amplifier = read_sweep(dc_path)
+    try:
+        temperatures, amplifier = clip_sweep(temperatures, amplifier, LOW_C, HIGH_C)
+    except FitError as error:
+        raise FitError(f"{dc_path}: {error}") from None
+
+    filter_path = folder / "filter_points.dat"
+    points, gains, offsets = filter_transfer(filter_path)
+    if points[0] > LOW_C or points[-1] < HIGH_C:
+        raise FitError(f"{filter_path}: filter points span {points[0]:g} to {points[-1]:g} C, "
+                       f"not {LOW_C:g} to {HIGH_C:g} C")
+
+    # three points, so the quadratic passes through each of them
+    gain = np.polyval(np.polyfit(points, gains, 2), temperatures)
+    offset = np.polyval(np.polyfit(points, offsets, 2), temperatures)
+    output = offset + gain * amplifier
+
+    return {
+        "out_min_v": float(output.min()),
+        "out_max_v": float(output.max()),
+        "span_v": float(output[-1] - output[0]),
+        "nonlinearity_c": nonlinearity(temperatures, output).degrees,
+    }
+
+
+def main(argv):
+    if len(argv) > 1:
+        print("usage: linearity_post.py [FOLDER]", file=sys.stderr)
+        return 2
+    folder = argv[0] if argv else os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        print("linearity_post.py: error: no folder given and SIGNOFF_DIR is not set", file=sys.stderr)
+        return 2
+
+    try:
+        figures = measure(Path(folder))
+    except FitError as error:
+        print(f"linearity_post.py: error: {error}", file=sys.stderr)
+        return 1
+
+    for name, value in figures.items():
+        if not np.isfinite(value):
+            print(f"linearity_post.py: error: {name} is not finite", file=sys.stderr)
+            return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

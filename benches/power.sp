@@ -1,0 +1,33 @@
+pitmon supply current
+.include ../circuits/sensor_core.spice
+.include ../circuits/opamp_n.spice
+.include ../circuits/opamp_p.spice
+.include ../circuits/offset_dac.spice
+.include ../circuits/ina.spice
+.include ../circuits/clock_gen.spice
+.include ../circuits/filter.spice
+.include ../circuits/pitmon.spice
+
+* supply ramp and bench sources
+vdd VDD 0 pwl(0 0 20u {vdd})
+iref IREF 0 2u
+rref IREF 0 50meg
+vref vref_source 0 0.9
+rvref vref_source VREF 100
+vclk clk_source 0 pulse(0 {vdd} 25u 5n 5n 1.94812u 3.90625u)
+rclk clk_source CLK 200
+vcode3 code3_source 0 {vdd}
+rcode3 code3_source CODE3 1k
+rcode2 CODE2 0 1k
+rcode1 CODE1 0 1k
+rcode0 CODE0 0 1k
+
+xdut VDD 0 IREF VREF CLK CODE0 CODE1 CODE2 CODE3 OUT pitmon
+cadc OUT 0 2p
+radc OUT 0 10meg
+
+* 20 clock periods once the bias has settled
+.tran 0.1u 200u
+.meas tran idd_mean avg i(vdd) from=121.875u to=200u
+.meas tran idd_ua param='-idd_mean*1e6'
+.end

@@ -1,12 +1,6 @@
 pitmon channel
-.include ../circuits/sensor_core.spice
-.include ../circuits/opamp_n.spice
-.include ../circuits/opamp_p.spice
-.include ../circuits/offset_dac.spice
-.include ../circuits/ina.spice
-.include ../circuits/clock_gen.spice
-.include ../circuits/filter.spice
-.include ../circuits/pitmon.spice
+.include circuits/ina.spice
+.include circuits/pitmon.spice
 
 * supply ramp and bench sources
 vdd VDD 0 pwl(0 0 20u {vdd})

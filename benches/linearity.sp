@@ -1,11 +1,5 @@
 pitmon linearity
-.include ../circuits/sensor_core.spice
-.include ../circuits/opamp_n.spice
-.include ../circuits/opamp_p.spice
-.include ../circuits/offset_dac.spice
-.include ../circuits/ina.spice
-.include ../circuits/clock_gen.spice
-.include ../circuits/filter.spice
+.include circuits/ina.spice
 
 * bench sources
 vdd VDD 0 {vdd}

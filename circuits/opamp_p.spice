@@ -1,6 +1,4 @@
 * pitmon op-amp, pfet_01v8_lvt input pair
-* two-stage miller: lvt pmos pair, nmos mirror load, nmos common-source second stage
-* tail and second-stage load share a local low-vdsat pmos bias that follows vdd
 .subckt opamp_p VDD VSS VBP VBC INP INN OUT
 
 * bias: cascoded copy of the 2 ua unit, folded into a wide pmos diode
@@ -17,13 +15,13 @@ xmt_2 tail vbt VDD VDD sky130_fd_pr__pfet_01v8_lvt w=40 l=4 ad=11.6 as=11.6 pd=8
 xmt_3 tail vbt VDD VDD sky130_fd_pr__pfet_01v8_lvt w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
 xmt_4 tail vbt VDD VDD sky130_fd_pr__pfet_01v8_lvt w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
 
-* input pair, body tied to the common source
-xm1_a nd INN tail VDD sky130_fd_pr__pfet_01v8_lvt w=30 l=6 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ 200 um2, 0.8 mv sigma; l 4 for first-stage gain
-xm1_b nd INN tail VDD sky130_fd_pr__pfet_01v8_lvt w=30 l=6 ad=8.7 as=8.7 pd=60.58 ps=60.58
-xm2_a o1 INP tail VDD sky130_fd_pr__pfet_01v8_lvt w=30 l=6 ad=8.7 as=8.7 pd=60.58 ps=60.58
-xm2_b o1 INP tail VDD sky130_fd_pr__pfet_01v8_lvt w=30 l=6 ad=8.7 as=8.7 pd=60.58 ps=60.58
+* input pair, bodies on the tail
+xm1_a nd INN tail tail sky130_fd_pr__pfet_01v8_lvt w=30 l=6 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ 360 um2 per side, 0.6 mv sigma
+xm1_b nd INN tail tail sky130_fd_pr__pfet_01v8_lvt w=30 l=6 ad=8.7 as=8.7 pd=60.58 ps=60.58
+xm2_a o1 INP tail tail sky130_fd_pr__pfet_01v8_lvt w=30 l=6 ad=8.7 as=8.7 pd=60.58 ps=60.58
+xm2_b o1 INP tail tail sky130_fd_pr__pfet_01v8_lvt w=30 l=6 ad=8.7 as=8.7 pd=60.58 ps=60.58
 
-* low-voltage cascoded mirror load; the pair drains stay one vgs above vss
+* cascoded mirror load
 xm3 x3 nd VSS VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xm4 x4 nd VSS VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xm3c nd nbn x3 VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ gate on the bias diode, about 0.2 v on xm3 and xm4

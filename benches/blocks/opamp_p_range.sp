@@ -1,12 +1,4 @@
 * opamp_p input common-mode range and output swing
-* the op-amp sits in an inverting network (500k from a set source to inn,
-* 500k from inn to out, 2 pf on out); the ac drive is on the set source, so
-* the open-loop gain is v(out)/(v(inp)-v(inn)), read at 10 hz and 1 mhz.
-* icmr: output held at 0.9 v, inp swept; the range is where the 10 hz gain
-*   stays within 6 db of its peak and the 1 mhz gain (gm1/cc, so the tail
-*   current) within 3 db of its peak.
-* swing: inp at 0.6 v, output stepped; the range is where the 10 hz gain
-*   stays at or above 80 db. gain_db_min is over 0.30 v to vdd - 0.15 v.
 .include $ROOT/circuits/sensor_core.spice
 .include $ROOT/circuits/opamp_p.spice
 vdd vdd 0 {vdd}
@@ -39,13 +31,24 @@ while i < n
   let gh[i] = aol[5]
   let i = i + 1
 end
+* the range is the window around the gain peak where the 10 hz gain stays within 6 db of
+* that peak and the 1 mhz gain, which tracks the tail current, within 3 db of its best
 let gpk = vecmax(gc)
-let hpk = vecmax(gh)
 let ipk = 0
 let i = 0
 while i < n
   if gc[i] = gpk
     let ipk = i
+  end
+  let i = i + 1
+end
+let hpk = gh[ipk]
+let i = 0
+while i < n
+  if gc[i] >= gpk - 6
+    if gh[i] > hpk
+      let hpk = gh[i]
+    end
   end
   let i = i + 1
 end
@@ -73,7 +76,7 @@ let icmr_low_v = vc[lo]
 let icmr_high_v = vc[hi]
 let icmr_peak_gain_db = gpk
 print icmr_low_v icmr_high_v icmr_peak_gain_db
-* output swing with inp at 0.6 v
+* output swing, inp at 0.6 v
 alter vcm dc = 0.6
 setplot const
 let m = 36

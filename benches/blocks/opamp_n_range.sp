@@ -1,0 +1,134 @@
+* opamp_n input common-mode range and output swing
+.include $ROOT/circuits/sensor_core.spice
+.include $ROOT/circuits/opamp_n.spice
+vdd vdd 0 {vdd}
+iref iref 0 2u
+rref iref 0 50meg
+xcore vdd 0 iref e1 e8 vbp vbc sensor_core
+* first-stage network, and a3's 50k input resistor in series with its 54k thevenin to 0.09 v
+vcm inp 0 dc 0.6
+vset set 0 dc 0.6 ac 1
+xrg set inn 0 sky130_fd_pr__res_high_po w=0.35 l=41.97
+xrf out inn 0 sky130_fd_pr__res_high_po w=0.35 l=79.56
+vload load 0 dc 0.09
+xrl out load 0 sky130_fd_pr__res_high_po w=0.35 l=109.7
+cl out 0 0.5p
+xa vdd 0 vbp vbc inp inn out opamp_n
+.control
+set noaskquit
+op
+setplot const
+let vddv = op1.v(vdd)
+let vmid = 0.6
+let ratio = 40/75
+
+* input range, output held at vmid
+let n = 45
+let vc = vector(n)*0.025 + 0.1
+let gc = vector(n)
+let gh = vector(n)
+let i = 0
+while i < n
+  alter vcm dc = vc[i]
+  alter vset dc = vc[i] - (vmid - vc[i])*ratio
+  ac dec 1 10 1e6
+  let aol = db(abs(v(out)/(v(inp)-v(inn))))
+  let gc[i] = aol[0]
+  let gh[i] = aol[5]
+  let i = i + 1
+end
+* the range is the window around the gain peak where the 10 hz gain stays within 6 db of
+* that peak and the 1 mhz gain, which tracks the tail current, within 3 db of its best
+let gpk = vecmax(gc)
+let ipk = 0
+let i = 0
+while i < n
+  if gc[i] = gpk
+    let ipk = i
+  end
+  let i = i + 1
+end
+let hpk = gh[ipk]
+let i = 0
+while i < n
+  if gc[i] >= gpk - 6
+    if gh[i] > hpk
+      let hpk = gh[i]
+    end
+  end
+  let i = i + 1
+end
+let lo = ipk
+while lo > 0
+  if gc[lo-1] < gpk - 6
+    break
+  end
+  if gh[lo-1] < hpk - 3
+    break
+  end
+  let lo = lo - 1
+end
+let hi = ipk
+while hi < n-1
+  if gc[hi+1] < gpk - 6
+    break
+  end
+  if gh[hi+1] < hpk - 3
+    break
+  end
+  let hi = hi + 1
+end
+let icmr_low_v = vc[lo]
+let icmr_high_v = vc[hi]
+let icmr_peak_gain_db = gpk
+print icmr_low_v icmr_high_v icmr_peak_gain_db
+
+* output swing, inp at 0.6 v
+alter vcm dc = 0.6
+setplot const
+let m = 36
+let vo = vector(m)*0.05 + 0.05
+let go = vector(m)
+let i = 0
+while i < m
+  alter vset dc = 0.6 - (vo[i] - 0.6)*ratio
+  op
+  let vo[i] = v(out)
+  ac dec 1 10 100
+  let aol = db(abs(v(out)/(v(inp)-v(inn))))
+  let go[i] = aol[0]
+  let i = i + 1
+end
+let imid = 11
+let lo = imid
+while lo > 0
+  if go[lo-1] < 80
+    break
+  end
+  let lo = lo - 1
+end
+let hi = imid
+while hi < m-1
+  if go[hi+1] < 80
+    break
+  end
+  let hi = hi + 1
+end
+let swing_low_v = vo[lo]
+let swing_high_v = vo[hi]
+let gmin = 1000
+let i = 0
+while i < m
+  if vo[i] >= 0.249
+    if vo[i] <= 0.951
+      if go[i] < gmin
+        let gmin = go[i]
+      end
+    end
+  end
+  let i = i + 1
+end
+let gain_db_min = gmin
+print swing_low_v swing_high_v gain_db_min
+.endc
+.end

@@ -1,0 +1,65 @@
+pitmon output noise estimate
+.include circuits/ina.spice
+
+* bench sources
+vdd VDD 0 {vdd}
+iref IREF 0 2u
+rref IREF 0 50meg
+vref vref_source 0 dc 0.9 ac 0
+rvref vref_source VREF 100
+vcode3 code3_source 0 {vdd}
+rcode3 code3_source CODE3 1k
+rcode2 CODE2 0 1k
+rcode1 CODE1 0 1k
+rcode0 CODE0 0 1k
+
+* continuous-time path
+xcore VDD 0 IREF E1 E8 VBP VBC sensor_core
+xdac VDD 0 VBP VBC VREF CODE0 CODE1 CODE2 CODE3 VOCM VAG VOFF offset_dac
+xina VDD 0 VBP VBC E1 E8 VOCM VOFF INA_OUT ina
+cw_e1 E1 0 30f
+cw_e8 E8 0 30f
+cload INA_OUT 0 1.1p
+
+* die temperature for kt/c
+btemp die 0 v=temper
+rdie die 0 1meg
+
+.control
+* the amplifier's own noise in the band; the summary lines list each device
+noise v(ina_out) vref dec 20 1 1k 61
+print onoise_total_q.xcore.xq1.qsky130_fd_pr__pnp_05v5_w3p40l3p40_1overf onoise_total_r.xina.xrg.rbody_thermal
+set band_v = "$&onoise_total"
+
+* wideband noise that the sampler folds into the band
+noise v(ina_out) vref dec 10 1 20meg
+set wide_v = "$&onoise_total"
+
+op
+let kelvin = v(die) + 273.15
+set kelvin = "$&kelvin"
+
+dc temp -40 125 165
+let slope = (v(ina_out)[1] - v(ina_out)[0])/165
+set slope = "$&slope"
+
+* sampled kt/c at both phases, white up to half the clock
+setplot const
+let boltzmann = 1.380649e-23
+let fclock = 256e3
+let fband = 1e3
+let csample = vector(4)*0 + 1e-12
+let ktc_v2 = 2*boltzmann*$kelvin*mean(1/csample)*length(csample)
+let share = 2*fband/fclock
+
+let folded_v2 = $wide_v^2*share + ktc_v2*share
+let total_v = sqrt($band_v^2 + folded_v2)
+let noise_c_rms = total_v/$slope
+let band_uv = $band_v*1e6
+let folded_uv = sqrt(folded_v2)*1e6
+echo "estimate: .noise of the continuous-time path plus sampled kT/C and folding by formula"
+echo "in-band amplifier output noise, uV rms: $&band_uv"
+echo "folded and sampled part, uV rms: $&folded_uv"
+print noise_c_rms
+.endc
+.end

@@ -1,0 +1,74 @@
+pitmon supply ripple
+.include circuits/ina.spice
+.include circuits/pitmon.spice
+
+* quiet and rippled supplies, 20 mvpp at 1 mhz
+vquiet VDD_QUIET 0 {vdd}
+vrippled VDD_RIPPLED 0 dc {vdd} sin({vdd} 10m 1meg 20u)
+
+* bench sources, one set for each channel
+iref_quiet IREF_QUIET 0 2u
+rref_quiet IREF_QUIET 0 50meg
+iref_rippled IREF_RIPPLED 0 2u
+rref_rippled IREF_RIPPLED 0 50meg
+vref vref_source 0 0.9
+rvref_quiet vref_source VREF_QUIET 100
+rvref_rippled vref_source VREF_RIPPLED 100
+vclk clk_source 0 pulse(0 {vdd} 1.953125u 5n 5n 1.94812u 3.90625u)
+rclk_quiet clk_source CLK_QUIET 200
+rclk_rippled clk_source CLK_RIPPLED 200
+vcode3 code3_source 0 {vdd}
+rcode3_quiet code3_source CODE3_QUIET 1k
+rcode3_rippled code3_source CODE3_RIPPLED 1k
+rcode_low_quiet CODE_LOW_QUIET 0 1k
+rcode_low_rippled CODE_LOW_RIPPLED 0 1k
+
+xquiet VDD_QUIET 0 IREF_QUIET VREF_QUIET CLK_QUIET CODE_LOW_QUIET CODE_LOW_QUIET CODE_LOW_QUIET CODE3_QUIET OUT_QUIET pitmon
+xrippled VDD_RIPPLED 0 IREF_RIPPLED VREF_RIPPLED CLK_RIPPLED CODE_LOW_RIPPLED CODE_LOW_RIPPLED CODE_LOW_RIPPLED CODE3_RIPPLED OUT_RIPPLED pitmon
+
+* adc inputs
+cadc_quiet OUT_QUIET 0 2p
+radc_quiet OUT_QUIET 0 10meg
+cadc_rippled OUT_RIPPLED 0 2p
+radc_rippled OUT_RIPPLED 0 10meg
+
+* predicted filter state, set from the amplifier output before the run
+.param state_out=0.6 state_integrator=0.6 state_ground=0.6
+.ic v(xquiet.xfilter.integrator_a)={state_integrator} v(xrippled.xfilter.integrator_a)={state_integrator}
+.ic v(OUT_QUIET)={state_out} v(OUT_RIPPLED)={state_out}
+.ic v(xquiet.xfilter.summing_a)={state_ground} v(xrippled.xfilter.summing_a)={state_ground}
+.ic v(xquiet.xfilter.summing_b)={state_ground} v(xrippled.xfilter.summing_b)={state_ground}
+
+.control
+op
+let amplifier = v(xquiet.ina_out)
+let ground = v(xquiet.vag)
+let integrator = ground - (amplifier - ground)
+alterparam state_out = $&amplifier
+alterparam state_integrator = $&integrator
+alterparam state_ground = $&ground
+reset
+
+save v(out_quiet) v(out_rippled)
+tran 10n 0.6m 0 20n
+
+* filtered output at the end of each clock period over the last 0.5 ms
+let period = 3.90625u
+let worst = 0
+let k = 0
+while k < 128
+  let sample_time = 0.6m - 2n - k*period
+  meas tran quiet_v find v(out_quiet) at=$&sample_time
+  meas tran rippled_v find v(out_rippled) at=$&sample_time
+  let shift = abs(rippled_v - quiet_v)
+  if shift > worst
+    let worst = shift
+  end
+  let k = k + 1
+end
+let shift_mv = worst*1e3
+echo "largest shift of out, mV: $&shift_mv"
+let shift_c = worst/6.55e-3
+print shift_c
+.endc
+.end

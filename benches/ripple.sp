@@ -32,32 +32,39 @@ radc_quiet OUT_QUIET 0 10meg
 cadc_rippled OUT_RIPPLED 0 2p
 radc_rippled OUT_RIPPLED 0 10meg
 
-* predicted filter state, set from the amplifier output before the run
-.param state_out=0.6 state_integrator=0.6 state_ground=0.6
-.ic v(xquiet.xfilter.integrator_a)={state_integrator} v(xrippled.xfilter.integrator_a)={state_integrator}
-.ic v(OUT_QUIET)={state_out} v(OUT_RIPPLED)={state_out}
-.ic v(xquiet.xfilter.summing_a)={state_ground} v(xrippled.xfilter.summing_a)={state_ground}
-.ic v(xquiet.xfilter.summing_b)={state_ground} v(xrippled.xfilter.summing_b)={state_ground}
+* predicted filter state at a dc input, phase 2 at the start, set from the amplifier output
+.param state_input=0.6 state_ground=0.6
+.ic v(OUT_QUIET)={state_input} v(xquiet.xfilter.integrator_a)={state_input}
+.ic v(xquiet.xfilter.bottom_in)={state_input} v(xquiet.xfilter.bottom_damp)={state_input}
+.ic v(xquiet.xfilter.summing_a)={state_ground} v(xquiet.xfilter.summing_b)={state_ground}
+.ic v(xquiet.xfilter.top_a)={state_ground} v(xquiet.xfilter.top_b)={state_ground}
+.ic v(xquiet.xfilter.bottom_feedback)={state_ground} v(xquiet.xfilter.bottom_couple)={state_ground}
+.ic v(OUT_RIPPLED)={state_input} v(xrippled.xfilter.integrator_a)={state_input}
+.ic v(xrippled.xfilter.bottom_in)={state_input} v(xrippled.xfilter.bottom_damp)={state_input}
+.ic v(xrippled.xfilter.summing_a)={state_ground} v(xrippled.xfilter.summing_b)={state_ground}
+.ic v(xrippled.xfilter.top_a)={state_ground} v(xrippled.xfilter.top_b)={state_ground}
+.ic v(xrippled.xfilter.bottom_feedback)={state_ground} v(xrippled.xfilter.bottom_couple)={state_ground}
+
+* the filter op-amps see only capacitors at dc, where gmin stepping stalls
+.options gminsteps=0
 
 .control
 op
 let amplifier = v(xquiet.ina_out)
 let ground = v(xquiet.vag)
-let integrator = ground - (amplifier - ground)
-alterparam state_out = $&amplifier
-alterparam state_integrator = $&integrator
+alterparam state_input = $&amplifier
 alterparam state_ground = $&ground
 reset
 
 save v(out_quiet) v(out_rippled)
-tran 10n 0.6m 0 20n
+tran 10n 599.609375u 0 20n
 
 * filtered output at the end of each clock period over the last 0.5 ms
 let period = 3.90625u
 let worst = 0
 let k = 0
 while k < 128
-  let sample_time = 0.6m - 2n - k*period
+  let sample_time = 599.609375u - 20n - k*period
   meas tran quiet_v find v(out_quiet) at=$&sample_time
   meas tran rippled_v find v(out_rippled) at=$&sample_time
   let shift = abs(rippled_v - quiet_v)

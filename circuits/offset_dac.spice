@@ -33,8 +33,8 @@ xrs12 T11 T12 VSS sky130_fd_pr__res_high_po w=2.85 l=4.97
 xrs13 T12 T13 VSS sky130_fd_pr__res_high_po w=2.85 l=4.97
 xrs14 T13 T14 VSS sky130_fd_pr__res_high_po w=2.85 l=4.97
 xrs15 T14 T15 VSS sky130_fd_pr__res_high_po w=2.85 l=4.97
-xrbot_a T15 rbot_1 VSS sky130_fd_pr__res_high_po w=0.35 l=76.66 $ 2 x 72.3k
-xrbot_b rbot_1 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=76.66
+xrbot_a T15 rbot_1 VSS sky130_fd_pr__res_high_po w=0.35 l=76.35 $ 2 x 72.0k, trimmed so that the typical corner lands on the nominal line
+xrbot_b rbot_1 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=76.35
 
 * code buffers
 xi0a C0B CODE0 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -1,43 +1,45 @@
 * pitmon op-amp, pfet_01v8_lvt input pair
 .subckt opamp_p VDD VSS VBP VBC INP INN OUT
 
-* bias: cascoded copy of the 2 ua unit, folded into a wide pmos diode
+* bias copy
 xmb_a nb1 VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ same halves as the core mirror, 2 ua
 xmb_b nb1 VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmbc nbn VBC nb1 VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmbn1 nbn nbn VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmbn2 vbt nbn VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmbp vbt vbt VDD VDD sky130_fd_pr__pfet_01v8_lvt w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ w/l 10 at 2 ua, weak inversion, low vdsat
+xmbn1 nbn nbn VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ w/l 0.5 lifts nbn, so xm3 and xm4 keep about 0.22 v under the cascodes
+xmbn2 vbt nbn VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmbp vbt vbt VDD VDD sky130_fd_pr__pfet_01v8_lvt w=80 l=4 ad=23.2 as=23.2 pd=160.58 ps=160.58 $ w/l 20 at 2 ua, weak inversion, low vdsat
 
 * tail, 4 x the diode = 8 ua
-xmt_1 tail vbt VDD VDD sky130_fd_pr__pfet_01v8_lvt w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ about 0.1 v headroom
-xmt_2 tail vbt VDD VDD sky130_fd_pr__pfet_01v8_lvt w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
-xmt_3 tail vbt VDD VDD sky130_fd_pr__pfet_01v8_lvt w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
-xmt_4 tail vbt VDD VDD sky130_fd_pr__pfet_01v8_lvt w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xmt_1 tail vbt VDD VDD sky130_fd_pr__pfet_01v8_lvt w=80 l=4 ad=23.2 as=23.2 pd=160.58 ps=160.58
+xmt_2 tail vbt VDD VDD sky130_fd_pr__pfet_01v8_lvt w=80 l=4 ad=23.2 as=23.2 pd=160.58 ps=160.58
+xmt_3 tail vbt VDD VDD sky130_fd_pr__pfet_01v8_lvt w=80 l=4 ad=23.2 as=23.2 pd=160.58 ps=160.58
+xmt_4 tail vbt VDD VDD sky130_fd_pr__pfet_01v8_lvt w=80 l=4 ad=23.2 as=23.2 pd=160.58 ps=160.58
 
-* input pair, bodies on the tail
-xm1_a nd INN tail tail sky130_fd_pr__pfet_01v8_lvt w=30 l=6 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ 360 um2 per side, 0.6 mv sigma
-xm1_b nd INN tail tail sky130_fd_pr__pfet_01v8_lvt w=30 l=6 ad=8.7 as=8.7 pd=60.58 ps=60.58
-xm2_a o1 INP tail tail sky130_fd_pr__pfet_01v8_lvt w=30 l=6 ad=8.7 as=8.7 pd=60.58 ps=60.58
-xm2_b o1 INP tail tail sky130_fd_pr__pfet_01v8_lvt w=30 l=6 ad=8.7 as=8.7 pd=60.58 ps=60.58
+* input pair
+xm1_a nd INN tail VDD sky130_fd_pr__pfet_01v8_lvt w=40 l=8 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ 640 um2 per side, 0.43 mv sigma
+xm1_b nd INN tail VDD sky130_fd_pr__pfet_01v8_lvt w=40 l=8 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xm2_a o1 INP tail VDD sky130_fd_pr__pfet_01v8_lvt w=40 l=8 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xm2_b o1 INP tail VDD sky130_fd_pr__pfet_01v8_lvt w=40 l=8 ad=11.6 as=11.6 pd=80.58 ps=80.58
 
 * cascoded mirror load
 xm3 x3 nd VSS VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xm4 x4 nd VSS VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xm3c nd nbn x3 VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ gate on the bias diode, about 0.2 v on xm3 and xm4
+xm3c nd nbn x3 VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xm4c o1 nbn x4 VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
-* second stage, 6 x the mirror = 24 ua
+* second stage, 24 ua
 xm6_1 OUT o1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=36 l=3 ad=10.44 as=10.44 pd=72.58 ps=72.58
 xm6_2 OUT o1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=36 l=3 ad=10.44 as=10.44 pd=72.58 ps=72.58
-xm7_1 OUT vbt VDD VDD sky130_fd_pr__pfet_01v8_lvt w=80 l=4 ad=23.2 as=23.2 pd=160.6 ps=160.6 $ 12 x the diode, weak inversion for swing
-xm7_2 OUT vbt VDD VDD sky130_fd_pr__pfet_01v8_lvt w=80 l=4 ad=23.2 as=23.2 pd=160.6 ps=160.6
-xm7_3 OUT vbt VDD VDD sky130_fd_pr__pfet_01v8_lvt w=80 l=4 ad=23.2 as=23.2 pd=160.6 ps=160.6
-xm7_4 OUT vbt VDD VDD sky130_fd_pr__pfet_01v8_lvt w=80 l=4 ad=23.2 as=23.2 pd=160.6 ps=160.6
-xm7_5 OUT vbt VDD VDD sky130_fd_pr__pfet_01v8_lvt w=80 l=4 ad=23.2 as=23.2 pd=160.6 ps=160.6
-xm7_6 OUT vbt VDD VDD sky130_fd_pr__pfet_01v8_lvt w=80 l=4 ad=23.2 as=23.2 pd=160.6 ps=160.6
+xm6_3 OUT o1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=36 l=3 ad=10.44 as=10.44 pd=72.58 ps=72.58
+xm6_4 OUT o1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=36 l=3 ad=10.44 as=10.44 pd=72.58 ps=72.58
+xm7_1 OUT vbt VDD VDD sky130_fd_pr__pfet_01v8_lvt w=320 l=8 ad=92.8 as=92.8 pd=640.58 ps=640.58 $ 12 x the diode, l 8 for gain near the top rail
+xm7_2 OUT vbt VDD VDD sky130_fd_pr__pfet_01v8_lvt w=320 l=8 ad=92.8 as=92.8 pd=640.58 ps=640.58
+xm7_3 OUT vbt VDD VDD sky130_fd_pr__pfet_01v8_lvt w=320 l=8 ad=92.8 as=92.8 pd=640.58 ps=640.58
+xm7_4 OUT vbt VDD VDD sky130_fd_pr__pfet_01v8_lvt w=320 l=8 ad=92.8 as=92.8 pd=640.58 ps=640.58
+xm7_5 OUT vbt VDD VDD sky130_fd_pr__pfet_01v8_lvt w=320 l=8 ad=92.8 as=92.8 pd=640.58 ps=640.58
+xm7_6 OUT vbt VDD VDD sky130_fd_pr__pfet_01v8_lvt w=320 l=8 ad=92.8 as=92.8 pd=640.58 ps=640.58
 
 * miller compensation
-xrz o1 nz VSS sky130_fd_pr__res_high_po w=1 l=44 $ about 14 k, above 1/gm6: the lhp zero lifts phase with 2 to 5 pf
-xcc nz OUT sky130_fd_pr__cap_mim_m3_1 w=33 l=33 $ 2.2 pf, gbw about 4 to 5 mhz
+xrz o1 nz VSS sky130_fd_pr__res_high_po w=1 l=44 $ about 14k, well above 1/gm6, so the zero sits in the left half-plane
+xcc nz OUT sky130_fd_pr__cap_mim_m3_1 w=33 l=33 $ 2.2 pf, 3 to 5 mhz in unity gain
 .ends opamp_p

@@ -20,9 +20,8 @@ xrag_bot_a VAG rag_mid 0 sky130_fd_pr__res_high_po w=0.35 l=31.23
 xrag_bot_b rag_mid 0 0 sky130_fd_pr__res_high_po w=0.35 l=31.23
 xcag VAG 0 sky130_fd_pr__cap_mim_m3_1 w=70 l=70
 
-* input: 0.5 v, a 0.6 v step at 600 us, then 100 mv at 1 khz from 2.6 ms
-vlevel in_level 0 pwl(0 0.5 600u 0.5 601u 1.1)
-vsine in_source in_level sin(0 0.1 1k 2.6m)
+* input: 0.5 v, then a 0.6 v step at 600 us
+vin in_source 0 pwl(0 0.5 600u 0.5 601u 1.1)
 rin in_source IN 2.5k
 
 xclock VDD 0 CLK P1 P1B P1D P1DB P2 P2B P2D P2DB clock_gen
@@ -40,7 +39,7 @@ radc OUT 0 10meg
 
 * samples fall in the middle of phase 1, while out is held
 .save v(OUT) v(IN) v(VAG)
-.tran 3.90625u 5.8m 2.9296875u 100n
+.tran 3.90625u 2.6m 2.9296875u
 
 .control
 run
@@ -59,53 +58,46 @@ let vag_low = v(vag)[k1]
 let dc_gain = (out_high - out_low)/(in_high - in_low)
 let offset_mv = ((out_low - vag_low) - dc_gain*(in_low - vag_low))*1e3
 
-* step: overshoot, peak time and 0.1 % settling
+* step: overshoot and 0.1 % settling
 let kfirst = k1 + 1
 let span = out_high - out_low
 let peak = out_low
-let kpeak = kfirst
 let klast = kfirst
 let k = kfirst
 while k <= k2
   if v(out)[k] > peak
     let peak = v(out)[k]
-    let kpeak = k
   end
   if abs(v(out)[k] - out_high) > 1e-3*abs(span)
     let klast = k
   end
   let k = k + 1
 end
-let before = v(out)[kpeak-1]
-let after = v(out)[kpeak+1]
-let curve = before - 2*peak + after
-let tpeak = time[kpeak] + 0.5*period*(before - after)/curve - tstep
 let overshoot = (peak - out_high)/span
 let logos = ln(overshoot)
 let zeta = -logos/sqrt(pi*pi + logos*logos)
 let overshoot_pct = overshoot*100
 let q = 1/(2*zeta)
-let f0_hz = 1/(2*tpeak*sqrt(1 - zeta*zeta))
 let settle_us = (time[klast+1] - tstep)*1e6
 
-* 1 khz: two whole cycles once the start of the sine has died away
-let ks = 973
-let ke = 1484
-let ts = time[ks,ke]
-let sine = sin(2*pi*1000*(ts - 2.6e-3))
-let cosine = cos(2*pi*1000*(ts - 2.6e-3))
-let yo = v(out)[ks,ke]
-let yi = v(in)[ks,ke]
-let out_sin = 2*mean(yo*sine)
-let out_cos = 2*mean(yo*cosine)
-let in_sin = 2*mean(yi*sine)
-let in_cos = 2*mean(yi*cosine)
-let gain_1khz_db = 10*log10((out_sin*out_sin + out_cos*out_cos)/(in_sin*in_sin + in_cos*in_cos))
-let phase_1khz_deg = (atan(out_cos/out_sin) - atan(in_cos/in_sin))*180/pi
+* 1 khz gain from the transform of the sampled step response
+let kprev = k1
+let rising = v(out)[kfirst,k2] - v(out)[kprev,k2-1]
+let ts = time[kfirst,k2]
+let count = length(rising)
+let real_part = mean(rising*cos(2*pi*1000*ts))*count
+let imaginary_part = mean(rising*sin(2*pi*1000*ts))*count
+let gain_squared = (real_part*real_part + imaginary_part*imaginary_part)/((in_high - in_low)*(in_high - in_low))
+let gain_1khz_db = 10*log10(gain_squared)
+
+* f0 from the 1 khz gain and the q of the step, second-order low-pass
+let linear_term = 2 - 1/(q*q)
+let constant_term = 1 - dc_gain*dc_gain/gain_squared
+let ratio = (linear_term + sqrt(linear_term*linear_term - 4*constant_term))/2
+let f0_hz = 1000/sqrt(ratio)
 
 print dc_gain offset_mv
-print f0_hz q overshoot_pct
-print gain_1khz_db phase_1khz_deg settle_us
+print gain_1khz_db f0_hz q overshoot_pct settle_us
 print out_low out_high in_low in_high
 .endc
 .end

@@ -5,14 +5,16 @@ vdd vdd 0 {vdd}
 iref iref 0 2u
 rref iref 0 50meg
 xcore vdd 0 iref e1 e8 vbp vbc sensor_core
-* first-stage network, and a3's 50k input resistor in series with its 54k thevenin to 0.09 v
 vcm inp 0 dc 0.6
 vset set 0 dc 0.6 ac 1
+
+* rg and rf of the first stage, then a3's 50k input in series with the 54k thevenin of its node
 xrg set inn 0 sky130_fd_pr__res_high_po w=0.35 l=41.97
 xrf out inn 0 sky130_fd_pr__res_high_po w=0.35 l=79.56
 vload load 0 dc 0.09
 xrl out load 0 sky130_fd_pr__res_high_po w=0.35 l=109.7
 cl out 0 0.5p
+
 xa vdd 0 vbp vbc inp inn out opamp_n
 .control
 set noaskquit
@@ -37,51 +39,49 @@ while i < n
   let gh[i] = aol[5]
   let i = i + 1
 end
-* the range is the window around the gain peak where the 10 hz gain stays within 6 db of
-* that peak and the 1 mhz gain, which tracks the tail current, within 3 db of its best
+* the range is the window around the best point where the 10 hz gain stays at or above
+* 80 db and the 1 mhz gain, which tracks the tail current, within 3 db of its best
+let gmin_icmr = 80
 let gpk = vecmax(gc)
-let ipk = 0
+let ipk = -1
+let hpk = -1000
 let i = 0
 while i < n
-  if gc[i] = gpk
-    let ipk = i
-  end
-  let i = i + 1
-end
-let hpk = gh[ipk]
-let i = 0
-while i < n
-  if gc[i] >= gpk - 6
+  if gc[i] >= gmin_icmr
     if gh[i] > hpk
       let hpk = gh[i]
+      let ipk = i
     end
   end
   let i = i + 1
 end
-let lo = ipk
-while lo > 0
-  if gc[lo-1] < gpk - 6
-    break
+if ipk >= 0
+  let lo = ipk
+  while lo > 0
+    if gc[lo-1] < gmin_icmr
+      break
+    end
+    if gh[lo-1] < hpk - 3
+      break
+    end
+    let lo = lo - 1
   end
-  if gh[lo-1] < hpk - 3
-    break
+  let hi = ipk
+  while hi < n-1
+    if gc[hi+1] < gmin_icmr
+      break
+    end
+    if gh[hi+1] < hpk - 3
+      break
+    end
+    let hi = hi + 1
   end
-  let lo = lo - 1
+  let icmr_low_v = vc[lo]
+  let icmr_high_v = vc[hi]
+  print icmr_low_v icmr_high_v
 end
-let hi = ipk
-while hi < n-1
-  if gc[hi+1] < gpk - 6
-    break
-  end
-  if gh[hi+1] < hpk - 3
-    break
-  end
-  let hi = hi + 1
-end
-let icmr_low_v = vc[lo]
-let icmr_high_v = vc[hi]
 let icmr_peak_gain_db = gpk
-print icmr_low_v icmr_high_v icmr_peak_gain_db
+print icmr_peak_gain_db
 
 * output swing, inp at 0.6 v
 alter vcm dc = 0.6

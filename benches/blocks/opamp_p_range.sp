@@ -31,53 +31,60 @@ while i < n
   let gh[i] = aol[5]
   let i = i + 1
 end
-* the range is the window around the gain peak where the 10 hz gain stays within 6 db of
-* that peak and the 1 mhz gain, which tracks the tail current, within 3 db of its best
+* the range is the window around the best point where the 10 hz gain stays at or above
+* 80 db and the 1 mhz gain, which tracks the tail current, within 3 db of its best
+let gmin_icmr = 80
 let gpk = vecmax(gc)
-let ipk = 0
+let ipk = -1
+let hpk = -1000
 let i = 0
 while i < n
-  if gc[i] = gpk
-    let ipk = i
-  end
-  let i = i + 1
-end
-let hpk = gh[ipk]
-let i = 0
-while i < n
-  if gc[i] >= gpk - 6
+  if gc[i] >= gmin_icmr
     if gh[i] > hpk
       let hpk = gh[i]
+      let ipk = i
     end
   end
   let i = i + 1
 end
-let lo = ipk
-while lo > 0
-  if gc[lo-1] < gpk - 6
-    break
+if ipk >= 0
+  let lo = ipk
+  while lo > 0
+    if gc[lo-1] < gmin_icmr
+      break
+    end
+    if gh[lo-1] < hpk - 3
+      break
+    end
+    let lo = lo - 1
   end
-  if gh[lo-1] < hpk - 3
-    break
+  let hi = ipk
+  while hi < n-1
+    if gc[hi+1] < gmin_icmr
+      break
+    end
+    if gh[hi+1] < hpk - 3
+      break
+    end
+    let hi = hi + 1
   end
-  let lo = lo - 1
+  let icmr_low_v = vc[lo]
+  let icmr_high_v = vc[hi]
+  print icmr_low_v icmr_high_v
 end
-let hi = ipk
-while hi < n-1
-  if gc[hi+1] < gpk - 6
-    break
-  end
-  if gh[hi+1] < hpk - 3
-    break
-  end
-  let hi = hi + 1
-end
-let icmr_low_v = vc[lo]
-let icmr_high_v = vc[hi]
 let icmr_peak_gain_db = gpk
-print icmr_low_v icmr_high_v icmr_peak_gain_db
+print icmr_peak_gain_db
+
 * output swing, inp at 0.6 v
 alter vcm dc = 0.6
+setplot const
+* the top of the required range is off the grid, so it gets its own point
+let gt = vector(2)
+alter vset dc = 1.2 - (vddv - 0.15)
+op
+ac dec 1 10 100
+let aol = db(abs(v(out)/(v(inp)-v(inn))))
+let gt[0] = aol[0]
 setplot const
 let m = 36
 let vo = vector(m)*0.05 + 0.05
@@ -121,7 +128,11 @@ while i < m
   end
   let i = i + 1
 end
+if gt[0] < gmin
+  let gmin = gt[0]
+end
 let gain_db_min = gmin
-print swing_low_v swing_high_v gain_db_min
+let gain_db_top = gt[0]
+print swing_low_v swing_high_v gain_db_min gain_db_top
 .endc
 .end

@@ -1,5 +1,4 @@
-pitmon linearity
-.include circuits/ina.spice
+pitmon linearity, sensor core and amplifier
 
 * bench sources
 vdd VDD 0 {vdd}
@@ -22,6 +21,8 @@ cw_e8 E8 0 30f
 cw_ina INA_OUT 0 60f
 
 .control
+save v(ina_out)
 dc temp -40 125 1
 wrdata linearity_dc.dat v(ina_out)
 .endc
+.end

@@ -4,7 +4,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 BLOCK_RUN := benches/blocks/run
 
-.PHONY: all test pytest signoff pending channel blocks opamps clocks filter lock clean
+.PHONY: all test pytest signoff pending channel blocks opamps clocks filter codes lock clean
 
 all: test
 
@@ -28,7 +28,7 @@ lock:
 channel:
 	$(SIGNOFF) sim signoff/pitmon.toml channel --corner tt
 
-blocks: opamps clocks filter
+blocks: opamps clocks filter codes
 
 opamps:
 	$(BLOCK_RUN) benches/blocks/opamp_n_range.sp ss -40 1.62
@@ -50,6 +50,14 @@ filter:
 	$(BLOCK_RUN) benches/blocks/filter_response.sp tt 27 1.8
 	$(BLOCK_RUN) benches/blocks/filter_response.sp ss -40 1.62
 	$(BLOCK_RUN) benches/blocks/filter_response.sp ff 125 1.98
+
+codes:
+	@for crossing in "tt 27 1.8" "ss -40 1.62" "ff 125 1.98"; do \
+	  $(BLOCK_RUN) benches/blocks/ina_codes.sp $$crossing build/blocks || exit 1; \
+	  for code in 0 8 15; do \
+	    echo "code $$code at $$crossing:"; $(PYTHON) model/fit.py build/blocks/codes_$$code.dat || exit 1; \
+	  done; \
+	done
 
 clean:
 	rm -rf build

@@ -44,6 +44,9 @@ radc_high OUT_HIGH 0 10meg
 * the filter op-amps see only capacitors at dc, where gmin stepping stalls
 .options gminsteps=0
 
+* at the default reltol the charge error of each phase moves the settled gain by up to 0.5 %
+.options reltol=3e-4
+
 .control
 save v(in_low) v(in_high) v(out_low) v(out_high) v(xlow.integrator_a) v(xhigh.integrator_a)
 
@@ -52,7 +55,7 @@ set stops = ( 398.4375u 101.5625u 101.5625u )
 set index = 1
 foreach temperature 27 -40 125
   option temp=$temperature
-  tran 100n $stops[$index] 0 100n
+  tran 3.90625u $stops[$index]
   let stop = time[length(time)-1]
   let last = stop - 4*3.90625u
   let state = stop - 20n

@@ -28,7 +28,7 @@ xs_feedback_ground bottom_feedback VAG P2D P2DB VDD VSS filter_switch
 xamp_b VDD VSS VBP VBC VAG summing_b OUT opamp_p
 xc_int_b summing_b OUT sky130_fd_pr__cap_mim_m3_1 w=53.06 l=53.06 $ 5.66 pf, unit over 0.03532
 xc_couple top_b bottom_couple sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
-xc_damp top_b bottom_damp sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85 $ sets q, 0.03532 = w0 t / q with the pole match
+xc_damp top_b bottom_damp sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85 $ k4 = 0.03532 from the pole match, sets q
 
 * top plates of the coupling and damping capacitors
 xs_top_b_sum top_b summing_b P2 P2B VDD VSS filter_switch

@@ -29,7 +29,8 @@ taken and the test or run that covers it.
        point, and a transient that starts 1 V away needs about 2 ms per temperature.
      - medium
      - The stability bench alone puts 10 Mohm across each integrating capacitor. Filter
-       transients in the linearity bench start from the predicted state.
+       transients in the linearity bench start from the predicted state, in a deck of their
+       own, because the filter also stalls a DC sweep that shares its netlist.
      - stability rows pm_filter*; run time of the linearity bench
    * - DR3
      - Transmission gates that carry R3's current bow the output by about 1.8 C, because
@@ -37,8 +38,8 @@ taken and the test or run that covers it.
      - high
      - The selected tap drives an opamp_p follower, so no DC current flows through a
        switch.
-     - pm_voff_buffer; linearity at codes 0, 8 and 15 (not run yet, listed in
-       signoff/pending)
+     - pm_voff_buffer; ``make codes`` (amplifier sweep at codes 0, 8 and 15 at tt, ss and ff,
+       recorded in the amplifier page)
    * - DR4
      - OUT reached 1.444 V at ss, 1.62 V, 125 C, and a sweep to 74 mV drove A3 to
        1.54 V where its gain falls by 20 dB.

@@ -43,7 +43,7 @@ Every capacitor is a cap_mim_m3_1 of 2 fF/um2, counted with the model's
 0.15 um edge growth.
 
 ==================  ========  =========  ============================================
-instance            size um   value pF   role
+instance            side um   value pF   role
 ==================  ========  =========  ============================================
 xc_in               9.85      0.200      input sampling, unit, k1 = 0.01735
 xc_feedback         9.85      0.200      OUT fed back into A, k3 = 0.01735
@@ -160,9 +160,10 @@ The integrating capacitors hold VIN - VAG at every phase. The op-amp offsets
 shift the summing nodes by a few millivolts from VAG, which a settled run
 absorbs within about 0.5 ms.
 
-The operating point with these initial conditions fails to converge directly,
-and gmin stepping fails too, so the decks set gminsteps=0 and solve it by
-source stepping.
+Direct iteration and dynamic gmin stepping both fail on the operating point
+with these initial conditions, and the block run script treats the failure
+note as an error. The decks therefore set gminsteps=0, and the operating
+point is found by source stepping.
 
 Results
 -------
@@ -171,29 +172,80 @@ All figures come from transient runs of the schematic with estimated wire
 loads. The filter testbench (filter_response.sp) contains the clock
 generator, the filter and a sensor_core for bias. VAG is built from a 0.9 V
 source behind 100 ohm through the same res_high_po divider and 9.8 pF
-capacitor as the offset DAC. IN is driven through 2.5 kohm, close to the
-output resistance of the amplifier's last stage. The deck starts at 0.5 V from
+capacitor as the offset DAC. IN is driven through 2.5 kohm, an estimate of
+the amplifier's output resistance near the clock frequency. The deck starts at 0.5 V from
 the predicted state, steps IN to 1.1 V at 600 us and runs to 2.6 ms. OUT and IN
 are sampled in the middle of phase 1, while OUT is held. The 1 kHz gain is the
 transform of the sampled step response, f0 follows from that gain and the Q
 of the overshoot for a second-order low-pass, and the settling time is to
 0.1 % of the step.
 
-RESULTS_TABLE
+==================  =================  =============  ===============  ===============  ==========  =========
+deck                figure             tt 27 C 1.8 V  ss -40 C 1.62 V  ff 125 C 1.98 V  ideal       source
+==================  =================  =============  ===============  ===============  ==========  =========
+filter_response.sp  dc_gain            1.0013         1.0018           1.0005           1           schematic
+filter_response.sp  offset_mv          0.66           -1.31            0.94             0           schematic
+filter_response.sp  gain_1khz_db       -3.03          -2.98            -3.06            -3.01       schematic
+filter_response.sp  f0_hz              997            1003             996              1000        schematic
+filter_response.sp  q                  0.707          0.706            0.705            0.707       schematic
+filter_response.sp  overshoot_pct      4.30           4.26             4.24             4.32        schematic
+filter_response.sp  settle_us          1676           1641             1645             1625        schematic
+clock_phases.sp     nonoverlap_min_ns  21.6           26.4             21.0             10 or more  schematic
+clock_phases.sp     early_late_min_ns  22.6           37.2             20.4             10 or more  schematic
+clock_phases.sp     duty_p1_pct        48.8           48.3             48.9                         schematic
+clock_phases.sp     duty_p2_pct        48.8           48.3             48.9                         schematic
+clock_phases.sp     edge_max_ns        4.3            4.9              3.2                          schematic
+==================  =================  =============  ===============  ===============  ==========  =========
+
+The ideal column holds the response of the capacitor ratios alone, or the
+target where one is set. The gain at 1 kHz is within 0.06 dB, f0 within
+0.4 % and Q within 0.3 % of the ideal response, the settling time is up to
+3 % longer, and both clock gaps are at least 20 ns. The
+offset is within 1.3 mV and the DC gain within 0.2 % of 1, subject to the
+tolerance limit below. A filter run takes 2.5 to 3.4 CPU minutes, and a clock
+run about 10 s.
+
+Two extra runs at ss -40 C 1.62 V held IN at 0.33 V and at 1.41 V for 0.8 ms
+from the predicted state. OUT settled at 0.3307 V and 1.4101 V, within
+0.7 mV of IN, so both op-amps keep their gain at the ends of the output
+range at the lowest supply.
 
 Simulation accuracy
 -------------------
 
 The settled DC gain depends on the simulator's tolerances more than on the
-circuit. The integrating nodes hold charge, and every phase leaves a
-residual charge error of the order of reltol times the charge moved. At the
-default reltol of 1e-3 this shifts the settled output by up to about 2 mV, so
-dc_gain is known only to about 0.5 %. Runs at tt 27 C 1.8 V gave the
-following settled output for an input of 1.1 V.
+circuit. The likely cause is that the integrating nodes keep whatever charge
+error each phase leaves, of the order of reltol times the charge moved. At
+the default reltol of 1e-3 two versions of the deck differed by 0.24 % in
+dc_gain, and looser settings moved it by up to 0.8 %. Runs at tt 27 C 1.8 V gave the
+following gains between inputs of 0.5 and 1.1 V. The last five rows used an
+earlier version of the deck with a 100 ns step limit and a 100 mV sine at
+1 kHz after the step.
 
-RELTOL_TABLE
+=========================================================  =======
+run at tt 27 C 1.8 V                                       dc_gain
+=========================================================  =======
+reltol 1e-4, two 0.6 ms runs from .ic at 0.5 V and 1.1 V   1.0014
+reltol 1e-3, filter_response.sp                            1.0013
+reltol 1e-3                                                1.0037
+reltol 2e-3                                                0.9974
+reltol 3e-3                                                0.9993
+reltol 3e-3, chgtol 1e-17                                  1.0026
+reltol 3e-3, gear integration                              1.0092
+=========================================================  =======
 
-A DC transfer for the linearity testbench must therefore be taken at reltol
-1e-4, which costs about five CPU minutes per simulated millisecond, or the
-filter must be left out of the DC transfer. The dynamic figures (gain at 1
-kHz, Q, settling) move by less than 0.07 dB and 1.5 % between these settings.
+The reference at reltol 1e-4 puts the gain near 1.0014, so the schematic has
+a gain error of about 0.14 %, which only changes the slope. A DC transfer
+that must be better than 0.3 % should be taken at reltol 1e-4, which costs
+about five CPU minutes per simulated millisecond. That setting was checked at
+tt 27 C 1.8 V only. In the earlier runs with the sine, the gain at 1 kHz
+ranged from -3.03 to -2.87 dB and Q from 0.706 to 0.717, the gear run giving
+the extreme gain.
+
+Not run
+-------
+
+The following were not simulated for this block: loop stability of A and B
+in each phase, per-phase settling of the op-amps to 0.01 % within 1.5 us,
+supply rejection, noise (the kT/C figure above is a formula), mismatch
+samples, and the filter inside the whole channel.

@@ -17,6 +17,8 @@ op
 setplot const
 let vddv = op1.v(vdd)
 let vmid = 0.9
+
+* input range, output held at vmid
 let n = 45
 let vc = vector(n)*0.025 + 0.05
 let gc = vector(n)

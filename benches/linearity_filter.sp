@@ -31,15 +31,20 @@ radc_low OUT_LOW 0 10meg
 cadc_high OUT_HIGH 0 2p
 radc_high OUT_HIGH 0 10meg
 
-* predicted state at a dc input, phase 2 at the start: both integrators at the input level,
-* then at the levels that the previous temperature settled to
-.param low_out=0.5 low_integrator=0.5 high_out=1.2 high_integrator=1.2
+* predicted state at a dc input, phase 2 at the start. Charge balance of each integrator gives
+* out = in + 2 (summing_a - vag) and integrator_a = out - 2 (summing_b - vag), so a short run
+* first finds the op-amps' virtual grounds.
+.param vag=0.6 low_summing_a=0.6 low_summing_b=0.6 high_summing_a=0.6 high_summing_b=0.6
+.param low_out={0.5 + 2*(low_summing_a - vag)} low_integrator={low_out - 2*(low_summing_b - vag)}
+.param high_out={1.2 + 2*(high_summing_a - vag)} high_integrator={high_out - 2*(high_summing_b - vag)}
 .ic v(OUT_LOW)={low_out} v(xlow.integrator_a)={low_integrator} v(xlow.bottom_damp)={low_out}
 .ic v(OUT_HIGH)={high_out} v(xhigh.integrator_a)={high_integrator} v(xhigh.bottom_damp)={high_out}
+.ic v(xlow.summing_a)={low_summing_a} v(xlow.summing_b)={low_summing_b}
+.ic v(xhigh.summing_a)={high_summing_a} v(xhigh.summing_b)={high_summing_b}
 .ic v(xlow.bottom_in)=0.5 v(xhigh.bottom_in)=1.2
-.ic v(xlow.summing_a)=0.6 v(xlow.summing_b)=0.6 v(xlow.top_a)=0.6 v(xlow.top_b)=0.6
-.ic v(xhigh.summing_a)=0.6 v(xhigh.summing_b)=0.6 v(xhigh.top_a)=0.6 v(xhigh.top_b)=0.6
-.ic v(xlow.bottom_feedback)=0.6 v(xlow.bottom_couple)=0.6 v(xhigh.bottom_feedback)=0.6 v(xhigh.bottom_couple)=0.6
+.ic v(xlow.top_a)={vag} v(xlow.top_b)={vag} v(xhigh.top_a)={vag} v(xhigh.top_b)={vag}
+.ic v(xlow.bottom_feedback)={vag} v(xlow.bottom_couple)={vag}
+.ic v(xhigh.bottom_feedback)={vag} v(xhigh.bottom_couple)={vag}
 
 * the filter op-amps see only capacitors at dc, where gmin stepping stalls
 .options gminsteps=0
@@ -48,34 +53,35 @@ radc_high OUT_HIGH 0 10meg
 .options reltol=3e-4
 
 .control
-save v(in_low) v(in_high) v(out_low) v(out_high) v(xlow.integrator_a) v(xhigh.integrator_a)
-
-* 102 periods at 27 c, which leaves 2 % of a first-state error, then 26 periods at each end
-set stops = ( 398.4375u 101.5625u 101.5625u )
-set index = 1
+save v(vag) v(in_low) v(in_high) v(out_low) v(out_high)
+save v(xlow.summing_a) v(xlow.summing_b) v(xhigh.summing_a) v(xhigh.summing_b)
 foreach temperature 27 -40 125
+
+  * virtual grounds, ten periods from the present state
+  reset
   option temp=$temperature
-  tran 3.90625u $stops[$index]
-  let stop = time[length(time)-1]
-  let last = stop - 4*3.90625u
-  let state = stop - 20n
-  meas tran in_low_v avg v(in_low) from=$&last to=$&stop
-  meas tran out_low_v avg v(out_low) from=$&last to=$&stop
-  meas tran in_high_v avg v(in_high) from=$&last to=$&stop
-  meas tran out_high_v avg v(out_high) from=$&last to=$&stop
-  meas tran low_out_state find v(out_low) at=$&state
-  meas tran low_integrator_state find v(xlow.integrator_a) at=$&state
-  meas tran high_out_state find v(out_high) at=$&state
-  meas tran high_integrator_state find v(xhigh.integrator_a) at=$&state
+  tran 3.90625u 39.0625u
+  meas tran vag_v find v(vag) at=39u
+  meas tran low_summing_a_v find v(xlow.summing_a) at=39u
+  meas tran low_summing_b_v find v(xlow.summing_b) at=39u
+  meas tran high_summing_a_v find v(xhigh.summing_a) at=39u
+  meas tran high_summing_b_v find v(xhigh.summing_b) at=39u
+  alterparam vag = $&vag_v
+  alterparam low_summing_a = $&low_summing_a_v
+  alterparam low_summing_b = $&low_summing_b_v
+  alterparam high_summing_a = $&high_summing_a_v
+  alterparam high_summing_b = $&high_summing_b_v
+  reset
+  option temp=$temperature
+
+  * settled transfer, mean over the last four periods
+  tran 3.90625u 101.5625u
+  meas tran in_low_v avg v(in_low) from=85.9375u to=101.5625u
+  meas tran out_low_v avg v(out_low) from=85.9375u to=101.5625u
+  meas tran in_high_v avg v(in_high) from=85.9375u to=101.5625u
+  meas tran out_high_v avg v(out_high) from=85.9375u to=101.5625u
   echo "filter_point $temperature $&in_low_v $&out_low_v"
   echo "filter_point $temperature $&in_high_v $&out_high_v"
-  alterparam low_out = $&low_out_state
-  alterparam low_integrator = $&low_integrator_state
-  alterparam high_out = $&high_out_state
-  alterparam high_integrator = $&high_integrator_state
-  reset
-  let index = $index + 1
-  set index = "$&index"
 end
 .endc
 .end

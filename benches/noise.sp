@@ -48,7 +48,8 @@ setplot const
 let boltzmann = 1.380649e-23
 let fclock = 256e3
 let fband = 1e3
-let csample = vector(4)*0 + 1e-12
+* the four switched unit capacitors of the filter
+let csample = vector(4)*0 + 0.2e-12
 let ktc_v2 = 2*boltzmann*$kelvin*mean(1/csample)*length(csample)
 let share = 2*fband/fclock
 

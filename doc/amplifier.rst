@@ -47,8 +47,8 @@ Offset codes
 ------------
 
 ``make codes`` sweeps the sensor core and the amplifier from -40 to 125 C at codes 0, 8 and
-15 (benches/blocks/ina_codes.sp through benches/blocks/run, the kit's tt, ss and ff model
-sections with their own resistor and capacitor models) and takes the nonlinearity with
+15 (benches/blocks/ina_codes.sp through benches/blocks/run, with the kit's tt, ss and ff model
+sections) and takes the nonlinearity with
 model/fit.py. It shows that the code does not bend the transfer, because no switch carries
 DC current. Figures from the schematic:
 
@@ -107,7 +107,6 @@ DC current. Figures from the schematic:
      - 1.4666
      - 0.160
 
-These are amplifier outputs before the filter. At codes 0 and 15 the output passes outside
-the ADC window at one end, which is expected of a trim code far from the default. The
-ss and ff rows use the kit's model sections without the high and low resistor and capacitor
+These are amplifier outputs before the filter, and every code stays inside the ADC's 0.25 to
+1.55 V window. The ss and ff rows use the kit's model sections without the high and low resistor and capacitor
 settings of the ss_cold and ff_hot corners.

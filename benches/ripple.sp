@@ -32,31 +32,45 @@ radc_quiet OUT_QUIET 0 10meg
 cadc_rippled OUT_RIPPLED 0 2p
 radc_rippled OUT_RIPPLED 0 10meg
 
-* predicted filter state at a dc input, phase 2 at the start, set from the amplifier output
-.param state_input=0.6 state_ground=0.6
-.ic v(OUT_QUIET)={state_input} v(xquiet.xfilter.integrator_a)={state_input}
-.ic v(xquiet.xfilter.bottom_in)={state_input} v(xquiet.xfilter.bottom_damp)={state_input}
-.ic v(xquiet.xfilter.summing_a)={state_ground} v(xquiet.xfilter.summing_b)={state_ground}
-.ic v(xquiet.xfilter.top_a)={state_ground} v(xquiet.xfilter.top_b)={state_ground}
-.ic v(xquiet.xfilter.bottom_feedback)={state_ground} v(xquiet.xfilter.bottom_couple)={state_ground}
-.ic v(OUT_RIPPLED)={state_input} v(xrippled.xfilter.integrator_a)={state_input}
-.ic v(xrippled.xfilter.bottom_in)={state_input} v(xrippled.xfilter.bottom_damp)={state_input}
-.ic v(xrippled.xfilter.summing_a)={state_ground} v(xrippled.xfilter.summing_b)={state_ground}
-.ic v(xrippled.xfilter.top_a)={state_ground} v(xrippled.xfilter.top_b)={state_ground}
-.ic v(xrippled.xfilter.bottom_feedback)={state_ground} v(xrippled.xfilter.bottom_couple)={state_ground}
+* predicted filter state at a dc input, phase 2 at the start. Charge balance of each
+* integrator gives out = in + 2 (summing_a - vag) and integrator_a = out - 2 (summing_b - vag);
+* the input and the virtual grounds come from a short run before the measured one.
+.param input=0.6 vag=0.6 summing_a=0.6 summing_b=0.6
+.param state_out={input + 2*(summing_a - vag)} state_integrator={state_out - 2*(summing_b - vag)}
+.ic v(OUT_QUIET)={state_out} v(xquiet.xfilter.integrator_a)={state_integrator}
+.ic v(xquiet.xfilter.bottom_in)={input} v(xquiet.xfilter.bottom_damp)={state_out}
+.ic v(xquiet.xfilter.summing_a)={summing_a} v(xquiet.xfilter.summing_b)={summing_b}
+.ic v(xquiet.xfilter.top_a)={vag} v(xquiet.xfilter.top_b)={vag}
+.ic v(xquiet.xfilter.bottom_feedback)={vag} v(xquiet.xfilter.bottom_couple)={vag}
+.ic v(OUT_RIPPLED)={state_out} v(xrippled.xfilter.integrator_a)={state_integrator}
+.ic v(xrippled.xfilter.bottom_in)={input} v(xrippled.xfilter.bottom_damp)={state_out}
+.ic v(xrippled.xfilter.summing_a)={summing_a} v(xrippled.xfilter.summing_b)={summing_b}
+.ic v(xrippled.xfilter.top_a)={vag} v(xrippled.xfilter.top_b)={vag}
+.ic v(xrippled.xfilter.bottom_feedback)={vag} v(xrippled.xfilter.bottom_couple)={vag}
 
 * the filter op-amps see only capacitors at dc, where gmin stepping stalls
 .options gminsteps=0
 
 .control
+save v(out_quiet) v(out_rippled) v(xquiet.ina_out) v(xquiet.vag)
+save v(xquiet.xfilter.summing_a) v(xquiet.xfilter.summing_b)
+
+* amplifier output and virtual grounds, ten periods from the nominal state
 op
 let amplifier = v(xquiet.ina_out)
 let ground = v(xquiet.vag)
-alterparam state_input = $&amplifier
-alterparam state_ground = $&ground
+alterparam input = $&amplifier
+alterparam vag = $&ground
+reset
+tran 3.90625u 39.0625u
+meas tran vag_v find v(xquiet.vag) at=39u
+meas tran summing_a_v find v(xquiet.xfilter.summing_a) at=39u
+meas tran summing_b_v find v(xquiet.xfilter.summing_b) at=39u
+alterparam vag = $&vag_v
+alterparam summing_a = $&summing_a_v
+alterparam summing_b = $&summing_b_v
 reset
 
-save v(out_quiet) v(out_rippled)
 tran 10n 599.609375u 0 20n
 
 * filtered output at the end of each clock period over the last 0.5 ms

@@ -35,22 +35,23 @@ and every bench that reports degrees reads OUT through it.
 
 Figures from the schematic (every block transistors, estimated wire loads), each from one
 `signoff sim` run of the named bench at the typical corner (tt, 1.8 V, 27 C unless a
-temperature is given). The other corners run in CI on every landing, and signoff/pending
-lists every row that is not met there yet.
+temperature is given). doc/datasheet.rst gives the same figures at the ss_cold and ff_hot
+corners. CI runs every bench at every corner on each landing, and signoff/pending lists
+every row that is not met yet.
 
 | row | bench | limit | tt figure |
 |---|---|---|---|
-| nonlinearity | linearity | at most 0.75 C | RESULT_NONLINEARITY |
-| output_low | linearity | at least 0.25 V | RESULT_OUT_MIN |
-| output_high | linearity | at most 1.55 V | RESULT_OUT_MAX |
-| output_span | linearity | at least 1.0 V | RESULT_SPAN |
-| ina_nonlinearity | ina | at most 0.1 % | RESULT_INA |
-| noise (estimate) | noise | at most 0.1 C rms | RESULT_NOISE |
+| nonlinearity | linearity | at most 0.75 C | 0.167 C |
+| output_low | linearity | at least 0.25 V | 0.3326 V |
+| output_high | linearity | at most 1.55 V | 1.4155 V |
+| output_span | linearity | at least 1.0 V | 1.0829 V |
+| ina_nonlinearity | ina | at most 0.1 % | 0.00023 % |
+| noise (estimate) | noise | at most 0.1 C rms | 0.062 C rms |
 | supply_ripple | ripple | at most 0.25 C | RESULT_RIPPLE |
-| pm_* (nine loops) | stability | at least 55 deg | RESULT_PM |
-| supply_current | power | at most 350 uA | RESULT_POWER |
-| reading_typical | channel at -40, 27, 125 C | at most 2.0 C | RESULT_READING |
-| core_nonlinearity (sensor_core) | core | at most 0.4 C | RESULT_CORE |
+| pm_* (nine loops) | stability | at least 55 deg | 69.1 deg (filter op-amp B, phase 1) |
+| supply_current | power | at most 350 uA | 226.4 uA |
+| reading_typical | channel at -40, 27, 125 C | at most 2.0 C | 0.07, 0.00, 1.06 C |
+| core_nonlinearity (sensor_core) | core | at most 0.4 C | 0.158 C |
 
 The noise figure is an estimate: ngspice has no periodic noise analysis, so it adds a
 `.noise` run of the continuous-time path to the filter's sampled kT/C and the amplifier
@@ -86,5 +87,5 @@ crossings of process, temperature and supply recorded in doc/opamps.rst and doc/
 | item | table | here | reason |
 |---|---|---|---|
 | opamp_n input pair | nfet_03v3_nvt | nfet_05v0_nvt | the kit's combined ngspice models have no card for nfet_03v3_nvt (its model ntvnative_model is not found) |
-| ina offset pair R3 | R3 from VOFF on both sides | R3 from VOFF on the inverting side, its match to VSS on the non-inverting side | A3 then follows OUT = VOCM + G2 (VA - VB) - (R2/R3) VOFF and no divider node carries signal current |
+| ina offset pair R3 | OUT = VOCM + G2 (VA - VB) - (R2/R3)(VOCM - VOFF) | R3 from VOFF on the inverting side, its match to VSS on the non-inverting side, so OUT = VOCM + G2 (VA - VB) - (R2/R3) VOFF | no divider node carries signal current through R3 |
 | channel runs | d_cosim with the control logic | no logic yet | the control logic (RST_N, LOAD, READY) is not built; the channel bench averages the last 20 periods of a 3 ms run |

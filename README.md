@@ -47,7 +47,7 @@ every row that is not met yet.
 | output_span | linearity | at least 1.0 V | 1.0829 V |
 | ina_nonlinearity | ina | at most 0.1 % | 0.00023 % |
 | noise (estimate) | noise | at most 0.1 C rms | 0.062 C rms |
-| supply_ripple | ripple | at most 0.25 C | RESULT_RIPPLE |
+| supply_ripple | ripple | at most 0.25 C | 0.175 C |
 | pm_* (nine loops) | stability | at least 55 deg | 69.1 deg (filter op-amp B, phase 1) |
 | supply_current | power | at most 350 uA | 226.4 uA |
 | reading_typical | channel at -40, 27, 125 C | at most 2.0 C | 0.07, 0.00, 1.06 C |

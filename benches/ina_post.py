@@ -1,12 +1,13 @@
 #!/usr/bin/env python3
-import os
 import sys
 from pathlib import Path
 
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "model"))
+sys.path.insert(0, str(Path(__file__).resolve().parent))
 from fit import FitError, fit_line, read_sweep  # noqa: E402
+import post  # noqa: E402
 
 LOW_V = 0.0422
 HIGH_V = 0.0724
@@ -28,24 +29,9 @@ def measure(folder):
     return 100.0 * float(np.abs(line.residuals).max()) / span
 
 
-def main(argv):
-    if len(argv) > 1:
-        print("usage: ina_post.py [FOLDER]", file=sys.stderr)
-        return 2
-    folder = argv[0] if argv else os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        print("ina_post.py: error: no folder given and SIGNOFF_DIR is not set", file=sys.stderr)
-        return 2
-
-    try:
-        figure = measure(Path(folder))
-    except FitError as error:
-        print(f"ina_post.py: error: {error}", file=sys.stderr)
-        return 1
-
-    print(f"nonlinearity_pct = {figure:.6g}")
-    return 0
+def figures(folder):
+    return {"nonlinearity_pct": measure(folder)}
 
 
 if __name__ == "__main__":
-    sys.exit(main(sys.argv[1:]))
+    sys.exit(post.main("ina_post.py", figures, sys.argv[1:]))

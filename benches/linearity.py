@@ -9,12 +9,12 @@ sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT / "model"))
 from fit import FitError  # noqa: E402
 from linearity_post import measure  # noqa: E402
+from simulator import SPICEINIT, failures  # noqa: E402
 
 DECKS = {
     "dc": ("linearity_dc.sp", [ROOT / "circuits" / "ina.spice"]),
     "filter": ("linearity_filter.sp", []),
 }
-FAILURE = re.compile(r"^(Error|ERROR)|[Ee]rror:|Timestep too small|singular matrix|failed", re.MULTILINE)
 POINT = re.compile(r"^filter_point\s+(\S+)\s+(\S+)\s+(\S+)\s*$", re.MULTILINE)
 
 
@@ -37,9 +37,9 @@ def check(folder, name, process):
     text = (folder / f"{name}.log").read_text(errors="replace")
     if process.returncode != 0:
         raise BenchError(f"ngspice exited with {process.returncode} on {name}.sp")
-    failures = [line for line in text.splitlines() if FAILURE.search(line)]
-    if failures:
-        raise BenchError(f"{name}.sp: " + "; ".join(failures[:5]))
+    found = failures(text)
+    if found:
+        raise BenchError(f"{name}.sp: " + "; ".join(found[:5]))
     return text
 
 
@@ -49,7 +49,7 @@ def main():
     netlist = os.environ["SIGNOFF_NETLIST"]
     for old in ("linearity_dc.dat", "filter_points.dat"):
         (folder / old).unlink(missing_ok=True)
-    (folder / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\nset norefvalue\n")
+    (folder / ".spiceinit").write_text(SPICEINIT)
 
     # the two decks are independent, so they run side by side on one thread each
     runs = {name: run_deck(folder, header, netlist, name) for name in DECKS}

@@ -1,12 +1,13 @@
 #!/usr/bin/env python3
-import os
 import sys
 from pathlib import Path
 
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "model"))
+sys.path.insert(0, str(Path(__file__).resolve().parent))
 from fit import FitError, clip_sweep, nonlinearity, read_columns, read_sweep  # noqa: E402
+import post  # noqa: E402
 
 LOW_C = -40.0
 HIGH_C = 125.0
@@ -60,29 +61,5 @@ def measure(folder):
     }
 
 
-def main(argv):
-    if len(argv) > 1:
-        print("usage: linearity_post.py [FOLDER]", file=sys.stderr)
-        return 2
-    folder = argv[0] if argv else os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        print("linearity_post.py: error: no folder given and SIGNOFF_DIR is not set", file=sys.stderr)
-        return 2
-
-    try:
-        figures = measure(Path(folder))
-    except FitError as error:
-        print(f"linearity_post.py: error: {error}", file=sys.stderr)
-        return 1
-
-    for name, value in figures.items():
-        if not np.isfinite(value):
-            print(f"linearity_post.py: error: {name} is not finite", file=sys.stderr)
-            return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return 0
-
-
 if __name__ == "__main__":
-    sys.exit(main(sys.argv[1:]))
+    sys.exit(post.main("linearity_post.py", measure, sys.argv[1:]))

@@ -1,5 +1,4 @@
 import os
-import re
 import subprocess
 import sys
 from dataclasses import dataclass, field
@@ -8,12 +7,13 @@ from pathlib import Path
 import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+from simulator import SPICEINIT, failures  # noqa: E402
 
 SWEEP = "dec 20 1 1g"
 LEAK = "10meg"
 RAIL = 0.05
 PHASES = (1, 2)
-FAILURE = re.compile(r"^(Error|ERROR)|[Ee]rror:|Timestep too small|singular matrix|failed", re.MULTILINE)
 
 # loops by holding subcircuit and op-amp instance
 LOOPS = {
@@ -115,12 +115,16 @@ def split_instance(line):
     return words[0], words[1:master], words[master], words[master + 1:]
 
 
-def break_loop(circuit, instance, masters, port="OUT"):
+def line_of(circuit, element, kind):
     matches = [index for index, line in enumerate(circuit.body)
-               if line.split() and line.split()[0].lower() == instance.lower()]
+               if line.split() and line.split()[0].lower() == element.lower()]
     if len(matches) != 1:
-        raise BenchError(f"{circuit.name} holds {len(matches)} instances named {instance}")
-    index = matches[0]
+        raise BenchError(f"{circuit.name} holds {len(matches)} {kind} named {element}")
+    return matches[0]
+
+
+def break_loop(circuit, instance, masters, port="OUT"):
+    index = line_of(circuit, instance, "instances")
     name, nodes, master, parameters = split_instance(circuit.body[index])
     ports = [each.lower() for each in find(masters, master).ports]
     if port.lower() not in ports:
@@ -145,11 +149,7 @@ def break_loop(circuit, instance, masters, port="OUT"):
 
 def add_leak(circuit, capacitors, value=LEAK):
     for capacitor in capacitors:
-        matches = [index for index, line in enumerate(circuit.body)
-                   if line.split() and line.split()[0].lower() == capacitor.lower()]
-        if len(matches) != 1:
-            raise BenchError(f"{circuit.name} holds {len(matches)} capacitors named {capacitor}")
-        index = matches[0]
+        index = line_of(circuit, capacitor, "capacitors")
         _, nodes, _, _ = split_instance(circuit.body[index])
         if len(nodes) != 2:
             raise BenchError(f"{capacitor} is not a two-terminal capacitor")
@@ -352,7 +352,7 @@ def simulate(folder, text):
     for old in folder.glob("*phase*.dat"):
         old.unlink()
     (folder / "stability.sp").write_text(text)
-    (folder / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\n")
+    (folder / ".spiceinit").write_text(SPICEINIT)
     environment = dict(os.environ, SPICE_USERINIT_DIR=str(folder))
     with open(folder / "stability.log", "w") as log:
         result = subprocess.run(["ngspice", "-b", "stability.sp"], cwd=folder, env=environment,
@@ -360,10 +360,9 @@ def simulate(folder, text):
     output = (folder / "stability.log").read_text(errors="replace")
     if result.returncode != 0:
         raise BenchError(f"ngspice exited with {result.returncode}, see {folder / 'stability.log'}")
-    failures = FAILURE.findall(output)
-    if failures:
-        lines = [line for line in output.splitlines() if FAILURE.search(line)]
-        raise BenchError("ngspice reported: " + "; ".join(lines[:5]))
+    found = failures(output)
+    if found:
+        raise BenchError("ngspice reported: " + "; ".join(found[:5]))
 
 
 # an op-amp stuck at a rail still shows a loop gain, and its margin would mean nothing

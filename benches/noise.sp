@@ -21,6 +21,11 @@ cw_e1 E1 0 30f
 cw_e8 E8 0 30f
 cload INA_OUT 0 1.1p
 
+* a filter op-amp as a follower at the analog ground level, loaded by an integrating capacitor
+vfilter_ground FILTER_GROUND 0 0.6
+xfilter_amp VDD 0 VBP VBC FILTER_GROUND FILTER_AMP FILTER_AMP opamp_p
+cfilter_amp FILTER_AMP 0 5.7p
+
 * die temperature for kt/c
 btemp die 0 v=temper
 rdie die 0 1meg
@@ -28,12 +33,18 @@ rdie die 0 1meg
 .control
 * the amplifier's own noise in the band; the summary lines list each device
 noise v(ina_out) vref dec 20 1 1k 61
-print onoise_total_q.xcore.xq1.qsky130_fd_pr__pnp_05v5_w3p40l3p40_1overf onoise_total_r.xina.xrg.rbody_thermal
+print all > noise_parts.txt
 set band_v = "$&onoise_total"
 
 * wideband noise that the sampler folds into the band
 noise v(ina_out) vref dec 10 1 20meg
 set wide_v = "$&onoise_total"
+
+* filter op-amps, in the band and up to where the sampler folds
+noise v(filter_amp) vref dec 20 1 1k
+set amp_band_v = "$&onoise_total"
+noise v(filter_amp) vref dec 10 1 20meg
+set amp_wide_v = "$&onoise_total"
 
 op
 let kelvin = v(die) + 273.15
@@ -53,14 +64,25 @@ let csample = vector(4)*0 + 0.2e-12
 let ktc_v2 = 2*boltzmann*$kelvin*mean(1/csample)*length(csample)
 let share = 2*fband/fclock
 
-let folded_v2 = $wide_v^2*share + ktc_v2*share
-let total_v = sqrt($band_v^2 + folded_v2)
+* the integrators' charge balance puts each op-amp's input noise on out at a gain of 2,
+* which bounds op-amp b from above since its low-frequency noise stays on integrator a
+let amplifiers = 2
+let amp_gain = 2
+let amp_band_v2 = amplifiers*amp_gain^2*$amp_band_v^2
+let amp_folded_v2 = amplifiers*amp_gain^2*$amp_wide_v^2*share
+
+let folded_v2 = $wide_v^2*share + ktc_v2*share + amp_folded_v2
+let total_v = sqrt($band_v^2 + amp_band_v2 + folded_v2)
 let noise_c_rms = total_v/$slope
 let band_uv = $band_v*1e6
 let folded_uv = sqrt(folded_v2)*1e6
 echo "estimate: .noise of the continuous-time path plus sampled kT/C and folding by formula"
 echo "in-band amplifier output noise, uV rms: $&band_uv"
+let amp_band_uv = sqrt(amp_band_v2)*1e6
+let amp_folded_uv = sqrt(amp_folded_v2)*1e6
 echo "folded and sampled part, uV rms: $&folded_uv"
+echo "filter op-amps in the band, uV rms: $&amp_band_uv"
+echo "filter op-amps folded, uV rms: $&amp_folded_uv"
 print noise_c_rms
 .endc
 .end

@@ -3,8 +3,9 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 BLOCK_RUN := benches/blocks/run
+JOBS ?= 4
 
-.PHONY: all test pytest signoff pending channel blocks opamps clocks filter codes lock clean
+.PHONY: all test pytest signoff pending channel blocks opamps clocks filter codes crossings lock clean
 
 all: test
 
@@ -58,6 +59,9 @@ codes:
 	    echo "code $$code at $$crossing:"; $(PYTHON) model/fit.py build/blocks/codes_$$code.dat || exit 1; \
 	  done; \
 	done
+
+crossings:
+	benches/crossings.sh $(JOBS)
 
 clean:
 	rm -rf build

@@ -3,21 +3,39 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 BLOCK_RUN := benches/blocks/run
+MAGIC ?= magic
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUT := build/layout/sensor_core.mag
+PYTHON_EXE ?= python3
 
-.PHONY: all test pytest signoff pending channel blocks opamps clocks filter codes lock clean
+.PHONY: all test pytest signoff pending channel blocks opamps clocks filter codes lock clean layout layout-png headroom
 
 all: test
 
-test: pytest signoff pending
+test: layout pytest signoff pending
 
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+signoff: layout
 	@status=0; for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
 	  $(SIGNOFF) run $$config || status=1; \
 	done; exit $$status
+
+layout: $(LAYOUT)
+
+$(LAYOUT): layout/sensor_core.tcl
+	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/sensor_core.tcl </dev/null
+
+layout-png: doc/sensor_core_layout.png
+
+doc/sensor_core_layout.png: $(LAYOUT) doc/plot_layout.py
+	$(PYTHON_EXE) doc/plot_layout.py build/layout/sensor_core.gds $@
+
+headroom:
+	$(SIGNOFF) sim signoff/crossings/core_headroom.toml core_headroom --schematic -j 2 --out build/signoff/core-headroom \
+	  --corner tt,ss_cold,ff_hot,ss_cold_low_passives,ff_hot_low_vdd_high_passives,ff_hot_low_vdd_low_passives,ss_hot_low_vdd_high_passives
 
 pending:
 	@echo "== signoff/pending"; cat signoff/pending

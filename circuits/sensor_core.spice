@@ -2,12 +2,12 @@
 .subckt sensor_core VDD VSS IREF E1 E8 VBP VBC
 
 * reference branch, low-voltage cascode set by the drop across ra
-xmr_a nr VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 160 um2 a half at gm/id 6.3 keeps the mirror's share of the offset near 0.11 mv
+xmr_a nr VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 160 um2 a half at gm/id 6.3, for a core offset sigma near 0.12 mv with the pnp
 xmr_b nr VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xmrc VBP VBC nr VDD sky130_fd_pr__pfet_01v8_lvt w=24 l=1 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ w/l 24, weak inversion, vdsat under 0.1 v at 125 c
-xra_a VBP ra_mid VSS sky130_fd_pr__res_high_po_0p35 w=0.35 l=28 $ 2 x 31.6k, splits the headroom between mirror and cascode at every crossing
+xra_a VBP ra_mid VSS sky130_fd_pr__res_high_po_0p35 w=0.35 l=28 $ 2 x 28.8k, splits the headroom between mirror and cascode at every crossing
 xra_b ra_mid VBC VSS sky130_fd_pr__res_high_po_0p35 w=0.35 l=28
-xrb VBC IREF VSS sky130_fd_pr__res_high_po_0p35 w=0.35 l=23.2 $ 25k, keeps the pin off the cascode gate
+xrb VBC IREF VSS sky130_fd_pr__res_high_po_0p35 w=0.35 l=24.2 $ 25k, keeps the pin off the cascode gate
 
 * unit branch
 xm1_a n1 VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ abba with xm8 halves

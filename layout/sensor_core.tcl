@@ -42,6 +42,7 @@ proc pin {name layer x1 y1 x2 y2} {
 }
 
 # place a generated cell with its bounding box centred on (x, y)
+# box values come in internal units of 5 nm
 proc put {name x y device parameters} {
     box 0 0 0 0
     magic::gencell sky130::$device $name {*}$parameters
@@ -151,7 +152,7 @@ set rx(ra_b) [expr {$centre + 21.0}]
 set rx(rb) [expr {$centre + 24.0}]
 set rl(ra_a) 28.0
 set rl(ra_b) 28.0
-set rl(rb) 23.2
+set rl(rb) 24.2
 foreach name {ra_a ra_b rb} {
     set ry($name) [expr {$yc + (28.0 - $rl($name)) / 2.0}]
     put $name $rx($name) $ry($name) sky130_fd_pr__res_high_po_0p35 "w 0.35 l $rl($name)"

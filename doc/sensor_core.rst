@@ -43,9 +43,9 @@ collector of every pnp.
 Devices
 -------
 
-Each mirror branch is two halves in parallel, so that the halves of the three branches
-can share one common centroid. The cascodes run in weak inversion to keep their vdsat
-small at 125 C.
+Each branch is built of two equal halves in parallel, for the mirror device and for the
+cascode, so that the halves of the three branches can share one common centroid. The
+cascodes run in weak inversion to keep their vdsat small at 125 C.
 
 .. list-table::
    :header-rows: 1
@@ -67,10 +67,10 @@ small at 125 C.
      - pfet_01v8_lvt
      - 8/20 each
      - eight-unit branch halves
-   * - xmrc, xm1c, xm8c
+   * - xmrc_a, xmrc_b, xm1c_a, xm1c_b, xm8c_a, xm8c_b
      - pfet_01v8_lvt
-     - 24/1
-     - cascodes
+     - 12/1 each
+     - cascode halves
    * - xra_a, xra_b
      - res_high_po_0p35
      - 0.35/28 each
@@ -90,8 +90,8 @@ small at 125 C.
 
 The resistors use the model of their own width, which is the one that LVS extracts, with
 the lengths sized for it at tt, 27 C. Every op-amp bias copy
-of VBP and VBC must repeat the mirror half and the cascode above, or its current will not
-be 2 uA.
+of VBP and VBC must repeat the mirror halves (w 8, l 20) and a cascode of w 24, l 1 (or
+two halves of w 12), or its current will not be 2 uA.
 
 Headroom
 --------
@@ -103,9 +103,9 @@ The drop was chosen so that both keep at least 70 mV above vdsat everywhere.
 
 The block deck benches/blocks/core_headroom.sp sweeps the temperature from -40 to 125 C at
 each corner's process, supply and passives, and prints the least vds minus vdsat of every
-mirror half and cascode (``make headroom``, schematic). The table gives those minima in mV.
-The crossing ss_hot_low_vdd_high_passives reads the same as ss_cold, because the deck
-sweeps the temperature.
+mirror half and cascode (``make headroom``, schematic). The table gives those minima in mV,
+the lesser of the two halves in each column. The crossing ss_hot_low_vdd_high_passives
+reads the same as ss_cold, because the deck sweeps the temperature.
 
 .. list-table::
    :header-rows: 1
@@ -119,7 +119,7 @@ sweeps the temperature.
      - xm1c
      - xm8c
    * - tt
-     - 88
+     - 87
      - 97
      - 98
      - 172
@@ -127,11 +127,11 @@ sweeps the temperature.
      - 634
    * - ss_cold
      - 100
+     - 105
      - 106
-     - 107
-     - 246
-     - 416
-     - 458
+     - 247
+     - 417
+     - 459
    * - ff_hot
      - 72
      - 87
@@ -140,12 +140,12 @@ sweeps the temperature.
      - 767
      - 809
    * - ss_cold_low_passives
-     - 73
+     - 72
+     - 78
      - 79
-     - 80
-     - 274
-     - 447
-     - 489
+     - 275
+     - 448
+     - 490
    * - ff_hot_low_vdd_high_passives
      - 100
      - 111
@@ -162,18 +162,18 @@ sweeps the temperature.
      - 452
    * - ss_hot_low_vdd_high_passives
      - 100
+     - 105
      - 106
-     - 107
-     - 246
-     - 416
-     - 458
+     - 247
+     - 417
+     - 459
 
 Mismatch
 --------
 
 The mirror halves have 160 um2 each at a gm/Id of 6.3 /V, against 32 um2 at 6.7 /V in the
 first core. benches/blocks/core_offset.sh runs the operating point at tt, 27 C, 1.8 V with
-the kit's mismatch on, over 40 fixed seeds (schematic). The sigma of E1 - E8 is 0.122 mV,
+the kit's mismatch on, over 40 fixed seeds (schematic). The sigma of E1 - E8 is 0.113 mV,
 pnp included, where the same run of the first core gave 0.266 mV.
 
 Layout
@@ -187,8 +187,9 @@ build/layout/sensor_core.mag, the generated cells beside it and a GDS copy.
 
 The mirror halves form the top row, in the order dummy, xm1_a, xm8_a, xmr_a, xmr_b, xm8_b,
 xm1_b, dummy, with their wells abutted. Each branch is symmetric about the centre of the
-row. The cascodes sit below in the order dummy, xm1c, xmrc, xm8c, dummy, with the reference
-cascode on the same axis. Every dummy has its gate, source and drain on VDD. The three
+row. The cascode halves sit below in the same order (dummy, xm1c_a, xm8c_a, xmrc_a, xmrc_b,
+xm8c_b, xm1c_b, dummy), on the same axis. Their drains meet on metal2 lanes for E1, E8 and
+VBP under the row. Every dummy has its gate, source and drain on VDD. The three
 resistors stand to the right of the cascodes. The pnp array at the bottom is a 3 x 3 array
 with xq1 in the centre and its emitter taken out on metal3. The outer emitters are joined
 by a metal1 ring.
@@ -215,14 +216,14 @@ Results
    * - core_nonlinearity, schematic (C)
      - 0.159
      - 0.127
-     - 0.127
+     - 0.133
    * - core_nonlinearity, extracted layout (C)
      - 0.159
      - 0.127
-     - 0.127
+     - 0.133
 
-The schematic figures come from ``signoff sim signoff/sensor_core.toml core`` and the
+The schematic figures come from ``signoff sim signoff/sensor_core.toml core --schematic``, the
 extracted ones from ``signoff run signoff/sensor_core.toml``. The limit is 0.4 C. That
 run passes DRC (KLayout and Magic), LVS and extraction with capacitance only, and the
 planted fault layout_open_emitter is caught by LVS. The block measures 175.7 x 69.1 um
-(12139 um2).
+(12139 um2) and carries 454 fF of extracted wiring capacitance.

@@ -86,13 +86,16 @@ foreach name {dummy_l dummy_r} {
 draw metal1 [expr {$mx(m1_a) - 9.98}] [expr {$ym - 4.435}] [expr {$mx(m1_b) + 9.98}] [expr {$ym - 4.205}]
 draw metal2 [expr {$mx(dummy_l) - 10.4}] [expr {$ym + 2.75}] [expr {$mx(dummy_r) + 10.4}] [expr {$ym + 3.25}]
 
-# cascode row
-set cascode {dummy_cl m1c mrc m8c dummy_cr}
+# cascode row, halves in the mirror's order
+set cascode {dummy_cl m1c_a m8c_a mrc_a mrc_b m8c_b m1c_b dummy_cr}
+set source {m1c_a n1 m8c_a n8 mrc_a nr mrc_b nr m8c_b n8 m1c_b n1}
+set outlet {m1c_a E1 m8c_a E8 mrc_a VBP mrc_b VBP m8c_b E8 m1c_b E1}
+set lane {VBP -3.2 E8 -4.4 E1 -5.6}
 set index 0
 foreach name $cascode {
-    set x [expr {$centre + ($index - 2) * 6.0}]
+    set x [expr {$centre + ($index - 3.5) * 5.0}]
     set cx($name) $x
-    put $name $x $yc sky130_fd_pr__pfet_01v8_lvt {w 24 l 1 nf 1 m 1}
+    put $name $x $yc sky130_fd_pr__pfet_01v8_lvt {w 12 l 1 nf 1 m 1}
     contact [expr {$x - 1.215}] $yc
     draw metal1 [expr {$x - 2.0}] [expr {$yc - 0.3}] [expr {$x - 1.1}] [expr {$yc + 0.3}]
     via12 [expr {$x - 1.7}] $yc
@@ -102,7 +105,7 @@ foreach name {dummy_cl dummy_cr} {
     set x $cx($name)
     via12 [expr {$x - 0.645}] $yc
     via12 [expr {$x + 0.645}] $yc
-    draw metal1 [expr {$x - 0.76}] [expr {$yc - 12.435}] [expr {$x - 0.4}] [expr {$yc - 11.9}]
+    draw metal1 [expr {$x - 0.76}] [expr {$yc - 6.435}] [expr {$x - 0.4}] [expr {$yc - 5.9}]
 }
 draw metal2 [expr {$cx(dummy_cl) - 2.0}] [expr {$yc - 0.25}] [expr {$cx(dummy_cr) + 1.0}] [expr {$yc + 0.25}]
 
@@ -112,44 +115,64 @@ via23 $x [expr {$ym + 3.0}]
 via23 $x $yc
 draw metal3 [expr {$x - 0.15}] $yc [expr {$x + 0.15}] [expr {$ym + 3.0}]
 
-# cascode sources to the mirror drains
-foreach {name net} {m1c n1 mrc nr m8c n8} {
+# cascode sources up to the mirror drains
+foreach net {nr n1 n8} {
+    set trackx($net) {}
+}
+foreach name {mr_a mr_b m1_a m1_b m8_a m8_b} {
+    set net [dict get $drain $name]
+    lappend trackx($net) [expr {$mx($name) + 10.145}]
+}
+dict for {name net} $source {
     set x [expr {$cx($name) - 0.645}]
     set y [expr {$ym + [dict get $track $net]}]
-    via13 $x [expr {$yc + 11.6}]
+    via13 $x [expr {$yc + 5.6}]
     via23 $x $y
-    draw metal3 [expr {$x - 0.15}] [expr {$yc + 11.6}] [expr {$x + 0.15}] $y
+    draw metal3 [expr {$x - 0.15}] [expr {$yc + 5.6}] [expr {$x + 0.15}] $y
+    lappend trackx($net) $x
 }
-set trackx(nr) [list [expr {$mx(mr_a) + 10.145}] [expr {$mx(mr_b) + 10.145}] [expr {$cx(mrc) - 0.645}]]
-set trackx(n1) [list [expr {$mx(m1_a) + 10.145}] [expr {$mx(m1_b) + 10.145}] [expr {$cx(m1c) - 0.645}]]
-set trackx(n8) [list [expr {$mx(m8_a) + 10.145}] [expr {$mx(m8_b) + 10.145}] [expr {$cx(m8c) - 0.645}]]
 foreach net {nr n1 n8} {
     set xs [lsort -real $trackx($net)]
     set y [expr {$ym + [dict get $track $net]}]
     draw metal2 [expr {[lindex $xs 0] - 0.3}] [expr {$y - 0.25}] [expr {[lindex $xs end] + 0.3}] [expr {$y + 0.25}]
 }
 
-# vbp from the mirror gates to the reference cascode drain
-# the gate bar is entered clear of the xmr_b source strip
-set x [expr {$cx(mrc) + 0.645}]
-set xg [expr {$x + 3.5}]
-set yj [expr {$ym - 7.0}]
-via13 $x [expr {$yc + 11.6}]
-via13 $xg [expr {$ym - 4.32}]
-draw metal3 [expr {$x - 0.15}] [expr {$yc + 11.6}] [expr {$x + 0.15}] [expr {$yj + 0.15}]
-draw metal3 [expr {$x - 0.15}] [expr {$yj - 0.15}] [expr {$xg + 0.15}] [expr {$yj + 0.15}]
-draw metal3 [expr {$xg - 0.15}] [expr {$yj - 0.15}] [expr {$xg + 0.15}] [expr {$ym - 4.32}]
+# cascode drains on their own lanes
+set lanex(VBP) [list $centre]
+set lanex(E8) {}
+set lanex(E1) {}
+dict for {name net} $outlet {
+    set x [expr {$cx($name) + 0.645}]
+    via12 $x [expr {$yc + [dict get $lane $net]}]
+    lappend lanex($net) $x
+}
+foreach net {VBP E8 E1} {
+    set xs [lsort -real $lanex($net)]
+    set y [expr {$yc + [dict get $lane $net]}]
+    draw metal2 [expr {[lindex $xs 0] - 0.3}] [expr {$y - 0.25}] [expr {[lindex $xs end] + 0.3}] [expr {$y + 0.25}]
+}
 
-# vbc bar over the cascode gates
-foreach name {m1c mrc m8c} {
+# vbp up to the mirror gates
+# the gate bar is entered clear of the xmr_b source strip
+set xg [expr {$centre + 4.14}]
+set yj [expr {$ym - 7.0}]
+via23 $centre [expr {$yc - 3.2}]
+via23 $centre $yj
+draw metal3 [expr {$centre - 0.15}] [expr {$yc - 3.2}] [expr {$centre + 0.15}] $yj
+draw metal2 [expr {$centre - 0.3}] [expr {$yj - 0.25}] [expr {$xg + 0.25}] [expr {$yj + 0.25}]
+draw metal2 [expr {$xg - 0.25}] [expr {$yj - 0.25}] [expr {$xg + 0.25}] [expr {$ym - 4.32}]
+via12 $xg [expr {$ym - 4.32}]
+
+# vbc stubs from the cascode gates
+dict for {name net} $source {
     set x $cx($name)
-    draw metal1 [expr {$x - 0.15}] [expr {$yc + 12.3}] [expr {$x + 0.15}] [expr {$yc + 13.5}]
+    draw metal1 [expr {$x - 0.15}] [expr {$yc + 6.3}] [expr {$x + 0.15}] [expr {$yc + 13.5}]
 }
 
 # bias resistors, tops level so that one bar carries vbc
-set rx(ra_a) [expr {$centre + 18.0}]
-set rx(ra_b) [expr {$centre + 21.0}]
-set rx(rb) [expr {$centre + 24.0}]
+set rx(ra_a) [expr {$centre + 24.0}]
+set rx(ra_b) [expr {$centre + 27.0}]
+set rx(rb) [expr {$centre + 30.0}]
 set rl(ra_a) 28.0
 set rl(ra_b) 28.0
 set rl(rb) 24.2
@@ -170,7 +193,7 @@ set x $rx(ra_a)
 draw metal1 [expr {$x - 0.125}] $top(ra_a) [expr {$x + 0.125}] [expr {$ym - 4.205}]
 
 # vbc bar to ra_b and rb
-draw metal1 [expr {$cx(m1c) - 0.15}] [expr {$yc + 13.35}] [expr {$rx(rb) + 0.125}] [expr {$yc + 13.65}]
+draw metal1 [expr {$cx(m1c_a) - 0.15}] [expr {$yc + 13.35}] [expr {$rx(rb) + 0.125}] [expr {$yc + 13.65}]
 foreach name {ra_b rb} {
     set x $rx($name)
     draw metal1 [expr {$x - 0.125}] [expr {$yc + 13.35}] [expr {$x + 0.125}] $top($name)
@@ -219,24 +242,24 @@ draw metal1 [expr {$lo - 0.5}] [expr {$ay + 2.85}] [expr {$lo + 0.5}] [expr {$ay
 draw metal1 [expr {$hi - 0.5}] [expr {$ay + 2.85}] [expr {$hi + 0.5}] [expr {$ay + 16.73}]
 
 # emitters up to the output cascodes
-set x [expr {$cx(m8c) + 0.645}]
+set x [expr {$cx(m8c_b) + 0.645}]
 draw metal1 $hi [expr {$ay + 15.73}] [expr {$x + 0.25}] [expr {$ay + 16.73}]
 via13 $x [expr {$ay + 16.23}]
-via13 $x [expr {$yc - 11.6}]
-draw metal3 [expr {$x - 0.15}] [expr {$ay + 16.23}] [expr {$x + 0.15}] [expr {$yc - 11.6}]
+via23 $x [expr {$yc - 4.4}]
+draw metal3 [expr {$x - 0.15}] [expr {$ay + 16.23}] [expr {$x + 0.15}] [expr {$yc - 4.4}]
 
-set x [expr {$cx(m1c) + 0.645}]
-via13 $x [expr {$yc - 11.6}]
+set x [expr {$cx(m1c_a) + 0.645}]
+via23 $x [expr {$yc - 5.6}]
 via13 $centre [expr {$ay + 9.79}]
-draw metal3 [expr {$x - 0.15}] [expr {$ay + 9.64}] [expr {$x + 0.15}] [expr {$yc - 11.6}]
+draw metal3 [expr {$x - 0.15}] [expr {$ay + 9.64}] [expr {$x + 0.15}] [expr {$yc - 5.6}]
 draw metal3 [expr {$x - 0.15}] [expr {$ay + 9.64}] $centre [expr {$ay + 9.94}]
 
 # ports and probed nets
 pin VDD metal2 [expr {$mx(dummy_l) - 9.0}] [expr {$ym + 2.75}] [expr {$mx(dummy_l) - 8.0}] [expr {$ym + 3.25}]
 pin VSS metal2 [expr {$ax + 21.0}] [expr {$ay + 3.0}] [expr {$ax + 21.5}] [expr {$ay + 4.0}]
 pin IREF metal1 [expr {$rx(rb) - 0.125}] [expr {$bottom(rb) - 0.5}] [expr {$rx(rb) + 0.125}] [expr {$bottom(rb)}]
-pin E1 metal3 [expr {$cx(m1c) + 0.495}] [expr {$yc - 16.0}] [expr {$cx(m1c) + 0.795}] [expr {$yc - 15.0}]
-pin E8 metal3 [expr {$cx(m8c) + 0.495}] [expr {$yc - 16.0}] [expr {$cx(m8c) + 0.795}] [expr {$yc - 15.0}]
+pin E1 metal3 [expr {$cx(m1c_a) + 0.495}] [expr {$yc - 12.0}] [expr {$cx(m1c_a) + 0.795}] [expr {$yc - 11.0}]
+pin E8 metal3 [expr {$cx(m8c_b) + 0.495}] [expr {$yc - 12.0}] [expr {$cx(m8c_b) + 0.795}] [expr {$yc - 11.0}]
 pin VBP metal1 [expr {$mx(m1_a) - 5.0}] [expr {$ym - 4.435}] [expr {$mx(m1_a) - 4.0}] [expr {$ym - 4.205}]
 pin VBC metal1 [expr {$rx(ra_a) - 1.0}] [expr {$yc + 13.35}] [expr {$rx(ra_a) - 0.5}] [expr {$yc + 13.65}]
 foreach net {nr n1 n8} {

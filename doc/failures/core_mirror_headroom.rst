@@ -16,7 +16,7 @@ moves about 50 mV from one device to the other, so no drop could satisfy both. C
 the resistors to the 0p35 model with lengths shortened by 11.9 %, and the devices
 unchanged, left the mirror 9.3 mV inside its vdsat at ff_hot.
 
-The cascodes were widened to w 24, l 1, which runs them in weak inversion with a vdsat
+The cascodes were widened to w 24, l 1 (two halves of w 12), which runs them in weak inversion with a vdsat
 under 0.1 V at 125 C. With the mirror halves at w 8, l 20 (chosen for mismatch) the sum
 rose to about 170 mV at ff_hot. The drop was then reduced to 0.115 V at tt (ra of 2 x 28.8 kohm), which
 leaves at least 70 mV above vdsat for every mirror half and cascode at every corner and

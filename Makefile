@@ -3,8 +3,10 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 BLOCK_RUN := benches/blocks/run
+JOBS ?= 2
+SAMPLES ?= 32
 
-.PHONY: all test pytest signoff pending channel blocks opamps clocks filter codes lock clean
+.PHONY: all test pytest signoff pending channel blocks opamps clocks filter codes mismatch offset headroom lock clean
 
 all: test
 
@@ -58,6 +60,17 @@ codes:
 	    echo "code $$code at $$crossing:"; $(PYTHON) model/fit.py build/blocks/codes_$$code.dat || exit 1; \
 	  done; \
 	done
+
+# outside ci: mismatch samples of the linearity bench at tt, seeds 1 to SAMPLES
+mismatch:
+	$(SIGNOFF) sim signoff/pitmon.toml linearity --corner tt --samples $(SAMPLES) --out build/signoff/mismatch -j $(JOBS); \
+	status=$$?; $(PYTHON) benches/blocks/mismatch_table.py build/signoff/mismatch/spec/values.csv || exit 1; exit $$status
+
+offset:
+	$(PYTHON) benches/blocks/offset.py --samples 200 --jobs $(JOBS) --out build/blocks/offset
+
+headroom:
+	$(PYTHON) benches/blocks/headroom.py --jobs $(JOBS) --out build/blocks/headroom
 
 clean:
 	rm -rf build

@@ -4,26 +4,26 @@
 * first stage, g1 = 1 + 2 rf/rg = 4.75
 xa1 VDD VSS VBP VBC E1 INN1 VA opamp_n
 xa2 VDD VSS VBP VBC E8 INN2 VB opamp_n
-xrf1 VA INN1 VSS sky130_fd_pr__res_high_po w=0.35 l=79.56 $ 75k
-xrg INN1 INN2 VSS sky130_fd_pr__res_high_po w=0.35 l=41.97 $ 40k, 1.8 ua at 72 mv
-xrf2 VB INN2 VSS sky130_fd_pr__res_high_po w=0.35 l=79.56
+xrf1 VA INN1 VSS sky130_fd_pr__res_high_po_1p41 w=1.41 l=346.68 $ 80.2k, w 1.41 for matching
+xrg INN1 INN2 VSS sky130_fd_pr__res_high_po_1p41 w=1.41 l=184.28 $ 42.8k, 1.7 ua at 72 mv
+xrf2 VB INN2 VSS sky130_fd_pr__res_high_po_1p41 w=1.41 l=346.68
 
 * difference stage, g2 = r2/r1 = 7.56
 * the offset reaches the inverting side through r3 from voff, and the matching r3 of the
 * non-inverting side goes to vss, so no divider node carries a signal current through r3
 xa3 VDD VSS VBP VBC INP3 INN3 OUT opamp_p
-xr1p VA INP3 VSS sky130_fd_pr__res_high_po w=0.35 l=52.71 $ 50k
-xr1n VB INN3 VSS sky130_fd_pr__res_high_po w=0.35 l=52.71
-xr2p_a INP3 r2p_1 VSS sky130_fd_pr__res_high_po w=0.35 l=95.13 $ 4 x 89.5k, 378k less the 20k of the vocm divider
-xr2p_b r2p_1 r2p_2 VSS sky130_fd_pr__res_high_po w=0.35 l=95.13
-xr2p_c r2p_2 r2p_3 VSS sky130_fd_pr__res_high_po w=0.35 l=95.13
-xr2p_d r2p_3 VOCM VSS sky130_fd_pr__res_high_po w=0.35 l=95.13
-xr2n_a INN3 r2n_1 VSS sky130_fd_pr__res_high_po w=0.35 l=100.5 $ 4 x 94.5k
-xr2n_b r2n_1 r2n_2 VSS sky130_fd_pr__res_high_po w=0.35 l=100.5
-xr2n_c r2n_2 r2n_3 VSS sky130_fd_pr__res_high_po w=0.35 l=100.5
-xr2n_d r2n_3 OUT VSS sky130_fd_pr__res_high_po w=0.35 l=100.5
-xr3p INP3 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=66.67 $ 63k, r2/r3 = 6
-xr3n INN3 VOFF VSS sky130_fd_pr__res_high_po w=0.35 l=66.67
+xr1p VA INP3 VSS sky130_fd_pr__res_high_po_1p41 w=1.41 l=230.68 $ 53.5k
+xr1n VB INN3 VSS sky130_fd_pr__res_high_po_1p41 w=1.41 l=230.68
+xr2p_a INP3 r2p_1 VSS sky130_fd_pr__res_high_po_1p41 w=1.41 l=413.94 $ 4 x 95.8k, 404k less the 21.4k of the vocm divider
+xr2p_b r2p_1 r2p_2 VSS sky130_fd_pr__res_high_po_1p41 w=1.41 l=413.94
+xr2p_c r2p_2 r2p_3 VSS sky130_fd_pr__res_high_po_1p41 w=1.41 l=413.94
+xr2p_d r2p_3 VOCM VSS sky130_fd_pr__res_high_po_1p41 w=1.41 l=413.94
+xr2n_a INN3 r2n_1 VSS sky130_fd_pr__res_high_po_1p41 w=1.41 l=437.14 $ 4 x 101.1k
+xr2n_b r2n_1 r2n_2 VSS sky130_fd_pr__res_high_po_1p41 w=1.41 l=437.14
+xr2n_c r2n_2 r2n_3 VSS sky130_fd_pr__res_high_po_1p41 w=1.41 l=437.14
+xr2n_d r2n_3 OUT VSS sky130_fd_pr__res_high_po_1p41 w=1.41 l=437.14
+xr3p INP3 VSS VSS sky130_fd_pr__res_high_po_1p41 w=1.41 l=290.99 $ 67.4k, r2/r3 = 6
+xr3n INN3 VOFF VSS sky130_fd_pr__res_high_po_1p41 w=1.41 l=290.99
 
 * estimated wire loads
 cw_va VA VSS 40f

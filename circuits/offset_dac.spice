@@ -2,39 +2,39 @@
 .subckt offset_dac VDD VSS VBP VBC VREF CODE0 CODE1 CODE2 CODE3 VOCM VAG VOFF
 
 * output common mode, 20k thevenin
-xrocm_top VREF VOCM VSS sky130_fd_pr__res_high_po w=0.35 l=31.23 $ 30k
-xrocm_bot_a VOCM rocm_mid VSS sky130_fd_pr__res_high_po w=0.35 l=31.23 $ 2 x 30k, same segment as the top
-xrocm_bot_b rocm_mid VSS VSS sky130_fd_pr__res_high_po w=0.35 l=31.23
+xrocm_top VREF VOCM VSS sky130_fd_pr__res_high_po_1p41 w=1.41 l=137.89 $ 32.1k, same width as r2 since it is part of it
+xrocm_bot_a VOCM rocm_mid VSS sky130_fd_pr__res_high_po_1p41 w=1.41 l=137.89 $ 2 x 32.1k, same segment as the top
+xrocm_bot_b rocm_mid VSS VSS sky130_fd_pr__res_high_po_1p41 w=1.41 l=137.89
 xcocm VOCM VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 1.8 pf
 
 * filter analog ground, kept apart from vocm so that switch kicks stay off the amplifier
-xrag_top VREF VAG VSS sky130_fd_pr__res_high_po w=0.35 l=31.23 $ 30k
-xrag_bot_a VAG rag_mid VSS sky130_fd_pr__res_high_po w=0.35 l=31.23
-xrag_bot_b rag_mid VSS VSS sky130_fd_pr__res_high_po w=0.35 l=31.23
+xrag_top VREF VAG VSS sky130_fd_pr__res_high_po_0p35 w=0.35 l=31.23 $ 30k
+xrag_bot_a VAG rag_mid VSS sky130_fd_pr__res_high_po_0p35 w=0.35 l=31.23
+xrag_bot_b rag_mid VSS VSS sky130_fd_pr__res_high_po_0p35 w=0.35 l=31.23
 xcag VAG VSS sky130_fd_pr__cap_mim_m3_1 w=70 l=70 $ 9.8 pf, holds vag through the switch charge
 
 * voff string, 2 ua, 1.42 mv a step, tap 0 highest
-xrtop_a VREF rtop_1 VSS sky130_fd_pr__res_high_po w=0.35 l=78.16 $ 4 x 73.7k
-xrtop_b rtop_1 rtop_2 VSS sky130_fd_pr__res_high_po w=0.35 l=78.16
-xrtop_c rtop_2 rtop_3 VSS sky130_fd_pr__res_high_po w=0.35 l=78.16
-xrtop_d rtop_3 T0 VSS sky130_fd_pr__res_high_po w=0.35 l=78.16
-xrs1 T0 T1 VSS sky130_fd_pr__res_high_po w=2.85 l=4.97 $ 710 ohm, wide to keep the head share small
-xrs2 T1 T2 VSS sky130_fd_pr__res_high_po w=2.85 l=4.97
-xrs3 T2 T3 VSS sky130_fd_pr__res_high_po w=2.85 l=4.97
-xrs4 T3 T4 VSS sky130_fd_pr__res_high_po w=2.85 l=4.97
-xrs5 T4 T5 VSS sky130_fd_pr__res_high_po w=2.85 l=4.97
-xrs6 T5 T6 VSS sky130_fd_pr__res_high_po w=2.85 l=4.97
-xrs7 T6 T7 VSS sky130_fd_pr__res_high_po w=2.85 l=4.97
-xrs8 T7 T8 VSS sky130_fd_pr__res_high_po w=2.85 l=4.97
-xrs9 T8 T9 VSS sky130_fd_pr__res_high_po w=2.85 l=4.97
-xrs10 T9 T10 VSS sky130_fd_pr__res_high_po w=2.85 l=4.97
-xrs11 T10 T11 VSS sky130_fd_pr__res_high_po w=2.85 l=4.97
-xrs12 T11 T12 VSS sky130_fd_pr__res_high_po w=2.85 l=4.97
-xrs13 T12 T13 VSS sky130_fd_pr__res_high_po w=2.85 l=4.97
-xrs14 T13 T14 VSS sky130_fd_pr__res_high_po w=2.85 l=4.97
-xrs15 T14 T15 VSS sky130_fd_pr__res_high_po w=2.85 l=4.97
-xrbot_a T15 rbot_1 VSS sky130_fd_pr__res_high_po w=0.35 l=76.35 $ 2 x 72.0k, trimmed so that the typical corner lands on the nominal line
-xrbot_b rbot_1 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=76.35
+xrtop_a VREF rtop_1 VSS sky130_fd_pr__res_high_po_1p41 w=1.41 l=340.63 $ 4 x 78.8k
+xrtop_b rtop_1 rtop_2 VSS sky130_fd_pr__res_high_po_1p41 w=1.41 l=340.63
+xrtop_c rtop_2 rtop_3 VSS sky130_fd_pr__res_high_po_1p41 w=1.41 l=340.63
+xrtop_d rtop_3 T0 VSS sky130_fd_pr__res_high_po_1p41 w=1.41 l=340.63
+xrs1 T0 T1 VSS sky130_fd_pr__res_high_po_2p85 w=2.85 l=4.97 $ 710 ohm, wide to keep the head share small
+xrs2 T1 T2 VSS sky130_fd_pr__res_high_po_2p85 w=2.85 l=4.97
+xrs3 T2 T3 VSS sky130_fd_pr__res_high_po_2p85 w=2.85 l=4.97
+xrs4 T3 T4 VSS sky130_fd_pr__res_high_po_2p85 w=2.85 l=4.97
+xrs5 T4 T5 VSS sky130_fd_pr__res_high_po_2p85 w=2.85 l=4.97
+xrs6 T5 T6 VSS sky130_fd_pr__res_high_po_2p85 w=2.85 l=4.97
+xrs7 T6 T7 VSS sky130_fd_pr__res_high_po_2p85 w=2.85 l=4.97
+xrs8 T7 T8 VSS sky130_fd_pr__res_high_po_2p85 w=2.85 l=4.97
+xrs9 T8 T9 VSS sky130_fd_pr__res_high_po_2p85 w=2.85 l=4.97
+xrs10 T9 T10 VSS sky130_fd_pr__res_high_po_2p85 w=2.85 l=4.97
+xrs11 T10 T11 VSS sky130_fd_pr__res_high_po_2p85 w=2.85 l=4.97
+xrs12 T11 T12 VSS sky130_fd_pr__res_high_po_2p85 w=2.85 l=4.97
+xrs13 T12 T13 VSS sky130_fd_pr__res_high_po_2p85 w=2.85 l=4.97
+xrs14 T13 T14 VSS sky130_fd_pr__res_high_po_2p85 w=2.85 l=4.97
+xrs15 T14 T15 VSS sky130_fd_pr__res_high_po_2p85 w=2.85 l=4.97
+xrbot_a T15 rbot_1 VSS sky130_fd_pr__res_high_po_1p41 w=1.41 l=332.81 $ 2 x 77.0k, trimmed so that the typical corner lands on the nominal line
+xrbot_b rbot_1 VSS VSS sky130_fd_pr__res_high_po_1p41 w=1.41 l=332.81
 
 * code buffers
 xi0a C0B CODE0 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -1,12 +1,12 @@
 * pitmon op-amp, pfet_01v8_lvt input pair
 .subckt opamp_p VDD VSS VBP VBC INP INN OUT
 
-* bias copy
-xmb_a nb1 VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ same halves as the core mirror, 2 ua
+* bias copy, 2 ua, the same halves (w 4, l 8) as the core mirror
+xmb_a nb1 VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmb_b nb1 VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmbc nbn VBC nb1 VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmbn1 nbn nbn VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ w/l 0.5 lifts nbn, so xm3 and xm4 keep about 0.22 v under the cascodes
-xmbn2 vbt nbn VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmbc nbn VBC nb1 VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=2 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ four times the core cascode, so nb1 sits higher and the halves keep their margin
+xmbn1 nbn nbn VSS VSS sky130_fd_pr__nfet_01v8 w=2.15 l=4 ad=0.62 as=0.62 pd=4.88 ps=4.88 $ w/l 0.54 sets nbn between the needs of xm3 and xm4c at ff 125 c
+xmbn2 vbt nbn VSS VSS sky130_fd_pr__nfet_01v8 w=2.15 l=4 ad=0.62 as=0.62 pd=4.88 ps=4.88
 xmbp vbt vbt VDD VDD sky130_fd_pr__pfet_01v8_lvt w=80 l=4 ad=23.2 as=23.2 pd=160.58 ps=160.58 $ w/l 20 at 2 ua, weak inversion, low vdsat
 
 * tail, 4 x the diode = 8 ua
@@ -22,8 +22,8 @@ xm2_a o1 INP tail VDD sky130_fd_pr__pfet_01v8_lvt w=40 l=8 ad=11.6 as=11.6 pd=80
 xm2_b o1 INP tail VDD sky130_fd_pr__pfet_01v8_lvt w=40 l=8 ad=11.6 as=11.6 pd=80.58 ps=80.58
 
 * cascoded mirror load
-xm3 x3 nd VSS VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xm4 x4 nd VSS VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xm3 x3 nd VSS VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=6 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ w/l 2.7, longer cuts the low input range and a larger area the filter phase margin
+xm4 x4 nd VSS VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=6 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xm3c nd nbn x3 VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xm4c o1 nbn x4 VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
@@ -40,6 +40,6 @@ xm7_5 OUT vbt VDD VDD sky130_fd_pr__pfet_01v8_lvt w=320 l=8 ad=92.8 as=92.8 pd=6
 xm7_6 OUT vbt VDD VDD sky130_fd_pr__pfet_01v8_lvt w=320 l=8 ad=92.8 as=92.8 pd=640.58 ps=640.58
 
 * miller compensation
-xrz o1 nz VSS sky130_fd_pr__res_high_po w=1 l=44 $ about 14k, well above 1/gm6, so the zero sits in the left half-plane
+xrz o1 nz VSS sky130_fd_pr__res_high_po_0p69 w=0.69 l=30.04 $ 14.7k, well above 1/gm6, so the zero sits in the left half-plane
 xcc nz OUT sky130_fd_pr__cap_mim_m3_1 w=33 l=33 $ 2.2 pf, 3 to 5 mhz in unity gain
 .ends opamp_p

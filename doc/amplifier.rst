@@ -3,19 +3,22 @@ Instrumentation amplifier and offset DAC
 
 The amplifier takes the PTAT difference of the sensor core between E1 and E8 and removes a
 fixed base before most of its gain. A1 and A2 (opamp_n) are non-inverting stages with Rf,
-Rg, Rf (75k, 40k, 75k), so G1 = 1 + 2 Rf/Rg = 4.75 and the first stage never carries more
-than 4.75 times the largest difference (72 mV). A3 (opamp_p) is a difference stage with
-R1 = 50k and R2 = 378k (G2 = 7.56). The offset pair R3 = 63k sets R2/R3 = 6. The inverting
+Rg, Rf (80.2k, 42.8k, 80.2k), so G1 = 1 + 2 Rf/Rg = 4.75 and the first stage never carries
+more than 4.75 times the largest difference (72 mV). A3 (opamp_p) is a difference stage
+with R1 = 53.5k and R2 = 404k (G2 = 7.56). The offset pair R3 = 67.4k sets R2/R3 = 6. The inverting
 side's R3 comes from VOFF and its match on the non-inverting side goes to VSS, so
 
     INA_OUT = VOCM + G2 (VA - VB) - (R2/R3) VOFF
 
-and no divider node carries signal current through R3. The VOCM divider's 20k Thevenin
-resistance is counted in the non-inverting R2. Every ratio is res_high_po against
-res_high_po of one width (0.35 um).
+and no divider node carries signal current through R3. The VOCM divider's 21.4k Thevenin
+resistance is counted in the non-inverting R2, whose four segments are 95.8k against
+101.1k on the inverting side. Every ratio is res_high_po_1p41 against res_high_po_1p41,
+including the VOCM divider and the ends of the VOFF string. The 1.41 um width was chosen
+for matching (see the offset page).
 
-The offset DAC derives VOCM and VAG (0.6 V each) from VREF through separate 30k and 60k
-dividers, and VOFF from a 16-tap string (1.42 mV a step at 2 uA). The tap picked by CODE[3:0]
+The offset DAC derives VOCM and VAG (0.6 V each) from VREF through separate dividers of
+one unit above two (32.1k units of res_high_po_1p41 for VOCM, 30k units of
+res_high_po_0p35 for VAG), and VOFF from a 16-tap string (1.42 mV a step at 2 uA). The tap picked by CODE[3:0]
 goes through a tree of NMOS switches to an opamp_p follower, so no DC current flows through
 a switch. One code step moves OUT by about 8.5 mV (1.3 C). The two bottom resistors of the
 string set the typical corner on the nominal line (see the design failure notes).
@@ -108,5 +111,6 @@ DC current. Figures from the schematic:
      - 0.160
 
 These are amplifier outputs before the filter, and every code stays inside the ADC's 0.25 to
-1.55 V window. The ss and ff rows use the kit's model sections without the high and low resistor and capacitor
+1.55 V window. The table comes from the first channel's resistors and op-amps and has not
+been rerun since the resistors moved to res_high_po_1p41 and the op-amp mirrors changed. The ss and ff rows use the kit's model sections without the high and low resistor and capacitor
 settings of the ss_cold and ff_hot corners.

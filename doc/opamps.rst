@@ -5,9 +5,11 @@ pitmon uses two op-amp cells, both two-stage Miller amplifiers in hand-written S
 opamp_n has a native NMOS input pair and serves as A1 and A2, whose inputs sit on the pnp
 emitters. opamp_p has a pfet_01v8_lvt input pair and serves as A3, the VOFF follower and
 the two filter integrators, whose inputs stay at 0.63 V or below. Both cells copy the 2 uA
-unit of the sensor core from VBP and VBC with the same three devices as the core mirror
-(two pfet_01v8_lvt w 4, l 8 in parallel and a w 8, l 2 cascode) and build their own bias
-from that copy.
+unit of the sensor core from VBP and VBC with the same mirror halves as the core (two
+pfet_01v8_lvt w 4, l 8 in parallel) and build their own bias from that copy. The copy's
+cascode xmbc is w 32, l 2, four times as wide as the core's, so that its lower source-gate
+voltage leaves the halves at least 105 mV above vdsat at every corner, including those
+where the core's own mirror is tighter.
 
 Both cells have the same ports.
 
@@ -41,11 +43,15 @@ The input pair is made of sky130_fd_pr__nfet_05v0_nvt devices, whose threshold n
 lets the inputs reach 0.9 V at ss, -40 C, 1.62 V. Each input device is a stack of two
 w 200, l 4 devices with a common gate, because l 4 is the longest bin of the native device
 at a finger width of 10 um and a single device left too little first-stage gain at ff,
-125 C. The load is a low-voltage cascoded pfet_01v8_lvt mirror. Its cascode gate comes
-from a strongly inverted PMOS diode (xmpb) fed with 2 uA, which leaves 0.17 to 0.26 V
-across xm3 and xm4. The second stage is a PMOS common-source device with an NMOS current
-sink at 15 times the bias diode. xm6 is sized so that its source-gate voltage stays above
-what xm4 and xm4c need at ff, 125 C, where the lvt threshold is lowest.
+125 C. The load is a low-voltage cascoded pfet_01v8_lvt mirror at w/l 1.7 and l 20, in
+strong inversion for a low offset. Its cascode gate comes from a strongly inverted PMOS
+diode (xmpb) fed with 2 uA, which leaves 0.21 to 0.31 V across xm3 and xm4. The mirror's
+gate-source voltage must hold both xm3 and its cascode xm3c in saturation. At ff, 125 C
+that leaves about 0.1 V to share between their margins, and xmpb is sized to split it. The
+second stage is a PMOS common-source device with an NMOS current sink at 15 times the bias
+diode. xm6 is sized so that its source-gate voltage stays above what xm4 and xm4c need at
+ff, 125 C, where the lvt threshold is lowest, while the input device xm2 below o1 stays in
+saturation up to 0.82 V at ss, -40 C.
 
 .. list-table::
    :header-rows: 1
@@ -58,7 +64,7 @@ what xm4 and xm4c need at ff, 125 C, where the lvt threshold is lowest.
      - function
    * - xmb_a, xmb_b, xmbc
      - pfet_01v8_lvt
-     - 4/8 twice, 8/2
+     - 4/8 twice, 32/2
      - 2 uA
      - copy of the core unit
    * - xmbn
@@ -68,7 +74,7 @@ what xm4 and xm4c need at ff, 125 C, where the lvt threshold is lowest.
      - NMOS bias diode
    * - xmnb, xmpb
      - nfet_01v8_lvt, pfet_01v8_lvt
-     - 16/4, 4/4
+     - 16/4, 4/5.7
      - 2 uA
      - cascode gate bias (vpc)
    * - xmt_1, xmt_2
@@ -83,7 +89,7 @@ what xm4 and xm4c need at ff, 125 C, where the lvt threshold is lowest.
      - input pair, 1600 um2 per side
    * - xm3, xm4
      - pfet_01v8_lvt
-     - 64/8
+     - 34/20
      - 2 uA
      - mirror
    * - xm3c, xm4c
@@ -93,29 +99,29 @@ what xm4 and xm4c need at ff, 125 C, where the lvt threshold is lowest.
      - mirror cascodes
    * - xm6
      - pfet_01v8_lvt
-     - 120/4 (nf 12)
+     - 80/4 (nf 8)
      - 30 uA
      - second stage
    * - xm7
      - nfet_01v8_lvt
-     - 240/4 (nf 15)
+     - 480/8 (nf 30)
      - 30 uA
      - second-stage sink
    * - xrz
-     - res_high_po
-     - 1/31
+     - res_high_po_0p69
+     - 0.69/21.07
      -
-     - nulling resistor, about 10 kohm
+     - nulling resistor, 10.5 kohm
    * - xcc
      - cap_mim_m3_1
      - 44 x 44
      -
      - Miller capacitor, 3.9 pF
 
-A hand estimate of the input offset, from the design review's Avt of about 6 mV um for the
-native device and 10.9 mV um for pfet_01v8_lvt, gives 0.15 mV for the pair and 0.24 mV for
-the mirror (gm of the mirror about half that of the pair), or 0.28 mV in all. No mismatch
-run was made for this page.
+The kit's threshold mismatch is 10.9 mV um for pfet_01v8_lvt, 5.5 mV um for
+nfet_01v8_lvt and 3.4 mV um for nfet_01v8. The offset of A1 and A2 in place is 0.26 mV
+sigma each (offset breakdown at tt, 200 samples, schematic), against 0.33 and 0.40 mV with
+the first mirror (w 64, l 8 in weak inversion). Most of what remains is the native pair.
 
 opamp_p
 -------
@@ -126,7 +132,9 @@ saturation down to 0.15 V at ff, 125 C. The load is a low-voltage cascoded NMOS 
 whose cascode gates sit on the NMOS bias diode (nbn). That diode is w/l 0.5, so the mirror
 devices keep about 0.22 V under their cascodes. The tail and the second-stage load take
 their gate from a PMOS diode (vbt) that follows VDD, and the second stage is an NMOS
-common-source device referenced to VSS. Supply ripple therefore moves the tail and the load
+common-source device referenced to VSS. The mirror is w/l 2.7 at l 6. A lower w/l raised
+the pair's drains and cut the input range at ff, 125 C, and a larger area put the mirror's
+pole close enough to the filter loops' crossover to cost them 7 to 10 degrees. Supply ripple therefore moves the tail and the load
 together with VDD, which is where the cell's supply rejection comes from. The second-stage
 load runs in weak inversion at l 8 to hold its output resistance near the top rail.
 
@@ -141,12 +149,12 @@ load runs in weak inversion at l 8 to hold its output resistance near the top ra
      - function
    * - xmb_a, xmb_b, xmbc
      - pfet_01v8_lvt
-     - 4/8 twice, 8/2
+     - 4/8 twice, 32/2
      - 2 uA
      - copy of the core unit
    * - xmbn1, xmbn2
      - nfet_01v8
-     - 2/4
+     - 2.15/4
      - 2 uA
      - NMOS bias diode (nbn) and its copy into xmbp
    * - xmbp
@@ -166,7 +174,7 @@ load runs in weak inversion at l 8 to hold its output resistance near the top ra
      - input pair, 640 um2 per side
    * - xm3, xm4
      - nfet_01v8_lvt
-     - 16/4
+     - 16/6
      - 4 uA
      - mirror
    * - xm3c, xm4c
@@ -185,18 +193,19 @@ load runs in weak inversion at l 8 to hold its output resistance near the top ra
      - 24 uA
      - second-stage load, 12 times xmbp
    * - xrz
-     - res_high_po
-     - 1/44
+     - res_high_po_0p69
+     - 0.69/30.04
      -
-     - nulling resistor, about 14 kohm
+     - nulling resistor, 14.7 kohm
    * - xcc
      - cap_mim_m3_1
      - 33 x 33
      -
      - Miller capacitor, 2.2 pF
 
-With Avt of 10.9 mV um the pair alone gives an offset sigma of about 0.43 mV (hand
-estimate).
+The offset of A3 in place is 0.93 mV sigma and that of the VOFF follower 1.07 mV (offset
+breakdown at tt, 200 samples, schematic), against 1.38 and 1.34 mV with the first mirror
+(w 16, l 4). The pair (640 um2 per side) gives about 0.5 mV of it.
 
 Block decks
 -----------
@@ -243,43 +252,43 @@ decks at tt, 27 C, 1.8 V. The input sweep spans 0.10 to 1.20 V for opamp_n and 0
    * - opamp_n_range
      - ss, -40 C, 1.62 V
      - icmr_low_v, icmr_high_v
-     - 0.275, 0.900 V
+     - 0.275, 0.825 V
      - 0.40, 0.85 V
      - schematic
    * - opamp_n_range
      - ss, -40 C, 1.62 V
      - gain_db_min
-     - 89.3 dB
+     - 87.8 dB
      - 80 dB
      - schematic
    * - opamp_n_range
      - ss, -40 C, 1.62 V
      - swing_low_v, swing_high_v
-     - 0.10, 1.40 V
+     - 0.10, 1.35 V
      - 0.25, 0.95 V
      - schematic
    * - opamp_n_range
      - ff, 125 C, 1.62 V
      - icmr_low_v, icmr_high_v
-     - 0.10, 1.00 V
+     - 0.10, 0.825 V
      - 0.40, 0.85 V
      - schematic
    * - opamp_n_range
      - ff, 125 C, 1.62 V
      - gain_db_min
-     - 81.9 dB
+     - 79.1 dB
      - 80 dB
      - schematic
    * - opamp_n_range
      - ff, 125 C, 1.62 V
      - swing_low_v, swing_high_v
-     - 0.20, 1.30 V
+     - 0.30, 1.20 V
      - 0.25, 0.95 V
      - schematic
    * - opamp_n_range
      - tt, 27 C, 1.8 V
      - icmr, gain_db_min, swing
-     - 0.175 to 1.20 V, 88.9 dB, 0.10 to 1.55 V
+     - 0.20 to 1.10 V, 87.4 dB, 0.15 to 1.50 V
      -
      - schematic
    * - opamp_p_range
@@ -297,59 +306,65 @@ decks at tt, 27 C, 1.8 V. The input sweep spans 0.10 to 1.20 V for opamp_n and 0
    * - opamp_p_range
      - ff, 125 C, 1.62 V
      - icmr_low_v, icmr_high_v
-     - 0.15, 1.15 V
+     - 0.175, 1.15 V
      - 0.30, 0.63 V
      - schematic
    * - opamp_p_range
      - ff, 125 C, 1.62 V
      - gain_db_min, swing
-     - 78.8 dB, 0.15 to 1.45 V
+     - 78.4 dB, 0.15 to 1.45 V
      -
      - schematic
    * - opamp_p_range
      - ss, 125 C, 1.62 V
      - gain_db_top, swing
-     - 81.1 dB, 0.15 to 1.45 V
+     - 80.8 dB, 0.15 to 1.45 V
      - 80 dB at 1.47 V
      - schematic
    * - opamp_p_range
      - tt, 27 C, 1.8 V
      - icmr, gain_db_min, swing
-     - 0.05 to 1.125 V, 84.6 dB, 0.15 to 1.65 V
+     - 0.05 to 1.125 V, 84.5 dB, 0.15 to 1.65 V
      -
      - schematic
    * - opamp_p_psrr
      - tt, 27 C, 1.8 V
      - psrr_1mhz_db
-     - 39.4 dB
+     - 40.4 dB
      - 20 dB
      - schematic
    * - opamp_p_psrr
      - ss, -40 C, 1.62 V
      - psrr_1mhz_db
-     - 40.1 dB
+     - 40.9 dB
      - 20 dB
      - schematic
    * - opamp_p_psrr
      - ff, 125 C, 1.62 V
      - psrr_1mhz_db
-     - 36.9 dB
+     - 38.0 dB
      - 20 dB
      - schematic
    * - opamp_p_psrr
      - ff, 125 C, 1.98 V
      - psrr_1mhz_db
-     - 38.2 dB
+     - 39.3 dB
      - 20 dB
      - schematic
 
-Every aim in the table is met at the crossings it applies to. The 80 dB gain at VDD - 0.15 V is
-required at ss, 125 C, 1.62 V only. At ff, 125 C, 1.62 V opamp_p gives 78.8 dB at 1.47 V,
-below 80 dB, and keeps 80 dB up to 1.45 V, which is above the 1.41 V that OUT reaches.
+Two aims of opamp_n are now missed by a small amount. Its input range ends at 0.825 V at
+both crossings, short of the 0.85 V aim but above the 0.822 V that E1 reaches at ss, -40 C,
+1.62 V. At ff, 125 C, 1.62 V it gives 79.1 dB at a 0.25 V output and 80 dB from 0.30 V up,
+which is the lowest level of A2's output (0.295 V at ff_hot). Both follow from the
+strongly inverted load mirror (see the design failure notes). Every other aim is met at the
+crossings it applies to. The 80 dB gain at VDD - 0.15 V is required at ss,
+125 C, 1.62 V only. At ff, 125 C, 1.62 V opamp_p gives 78.4 dB at 1.47 V, below 80 dB, and
+keeps 80 dB up to 1.45 V, which is above the 1.41 V that OUT reaches.
 
 Supply current, loop gain and bandwidth were checked in hand runs with scratch decks that
-are not part of the project. They are schematic figures and are given here only as a
-guide. The stability bench, not these runs, covers phase margin.
+are not part of the project, on the first sizes of the cells, and were not rerun after the
+offset changes. The bias currents are unchanged. They are schematic figures and are given
+here only as a guide. The stability bench, not these runs, covers phase margin.
 
 .. list-table::
    :header-rows: 1

@@ -4,12 +4,13 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 BLOCK_RUN := benches/blocks/run
 JOBS ?= 4
+SAMPLES ?= 32
 MAGIC ?= magic
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUT := build/layout/sensor_core.mag
 PYTHON_EXE ?= python3
 
-.PHONY: all test pytest signoff pending channel blocks opamps clocks filter codes crossings lock clean layout layout-png headroom
+.PHONY: all test pytest signoff pending channel blocks opamps clocks filter codes crossings mismatch offset headroom core-headroom lock clean layout layout-png
 
 all: test
 
@@ -34,7 +35,7 @@ layout-png: doc/sensor_core_layout.png
 doc/sensor_core_layout.png: $(LAYOUT) doc/plot_layout.py
 	$(PYTHON_EXE) doc/plot_layout.py build/layout/sensor_core.gds $@
 
-headroom:
+core-headroom:
 	$(SIGNOFF) sim signoff/crossings/core_headroom.toml core_headroom --schematic -j 2 --out build/signoff/core-headroom \
 	  --corner tt,ss_cold,ff_hot,ss_cold_low_passives,ff_hot_low_vdd_high_passives,ff_hot_low_vdd_low_passives,ss_hot_low_vdd_high_passives
 
@@ -80,6 +81,17 @@ codes:
 
 crossings:
 	benches/crossings.sh $(JOBS)
+
+# outside ci: mismatch samples of the linearity bench at tt, seeds 1 to SAMPLES
+mismatch:
+	$(SIGNOFF) sim signoff/pitmon.toml linearity --corner tt --samples $(SAMPLES) --out build/signoff/mismatch -j $(JOBS); \
+	status=$$?; $(PYTHON) benches/blocks/mismatch_table.py build/signoff/mismatch/spec/values.csv || exit 1; exit $$status
+
+offset:
+	$(PYTHON) benches/blocks/offset.py --samples 200 --jobs $(JOBS) --out build/blocks/offset
+
+headroom: core-headroom
+	$(PYTHON) benches/blocks/headroom.py --jobs $(JOBS) --out build/blocks/headroom
 
 clean:
 	rm -rf build

@@ -1,10 +1,11 @@
 * pitmon op-amp, native nmos input pair
 .subckt opamp_n VDD VSS VBP VBC INP INN OUT
 
-* bias copy, 2 ua, the same halves (w 4, l 8) as the core mirror
-xmb_a nb1 VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmb_b nb1 VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmbc nbn VBC nb1 VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=2 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ four times the core cascode, so nb1 sits higher and the halves keep their margin
+* bias copy, 2 ua, the same halves (w 8, l 20 and w 12, l 1) as the core mirror
+xmb_a nb1 VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmb_b nb1 VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmbc_a nbn VBC nb1 VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xmbc_b nbn VBC nb1 VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
 xmbn nbn nbn VSS VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ w/l 4 keeps the tail vdsat near 0.07 v
 
 * load cascode bias

@@ -4,7 +4,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 BLOCK_RUN := benches/blocks/run
 
-.PHONY: all test pytest signoff pending channel blocks opamps clocks filter codes lock clean
+.PHONY: all test pytest signoff pending channel ramp blocks opamps clocks filter codes lock clean
 
 all: test
 
@@ -27,6 +27,9 @@ lock:
 
 channel:
 	$(SIGNOFF) sim signoff/pitmon.toml channel --corner tt
+
+ramp:
+	$(BLOCK_RUN) benches/blocks/supply_ramp.sp tt 27 1.8
 
 blocks: opamps clocks filter codes
 

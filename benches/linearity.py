@@ -4,6 +4,8 @@ import subprocess
 import sys
 from pathlib import Path
 
+import numpy as np
+
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT / "model"))
@@ -15,7 +17,14 @@ DECKS = {
     "dc": ("linearity_dc.sp", [ROOT / "circuits" / "ina.spice"]),
     "filter": ("linearity_filter.sp", []),
 }
-POINT = re.compile(r"^filter_point\s+(\S+)\s+(\S+)\s+(\S+)\s*$", re.MULTILINE)
+SAMPLE = re.compile(r"^filter_sample\s+(\S+)\s+(low|high)\s+(\S+)\s+(\S+)\s+(\S+)\s*$", re.MULTILINE)
+
+# poles of the sampled biquad from its capacitor ratios, (1 + k4) z^2 + (k2 k3 - k4 - 2) z + 1
+K4 = 0.03532
+K2K3 = 0.000613
+POLE = np.roots([1 + K4, K2K3 - K4 - 2, 1])[0]
+SAMPLES_MIN = 12
+FIT_RESIDUAL_V = 20e-6
 
 
 class BenchError(Exception):
@@ -43,6 +52,30 @@ def check(folder, name, process):
     return text
 
 
+# The filter starts from a predicted state that leaves out the op-amps' finite gain, and the
+# rest decays with the biquad's own poles (about 0.23 ms), so the settled level is fitted to
+# the samples rather than read from the last ones.
+def settled_points(text):
+    groups = {}
+    for temperature, level, period, vin, vout in SAMPLE.findall(text):
+        groups.setdefault((temperature, level), []).append((float(period), float(vin), float(vout)))
+    points = []
+    for (temperature, level), rows in groups.items():
+        period, vin, vout = np.array(rows).T
+        if period.size < SAMPLES_MIN:
+            raise BenchError(f"{period.size} filter samples at {temperature} C, {level} input")
+        decay = np.abs(POLE) ** period
+        angle = np.angle(POLE) * period
+        basis = np.column_stack([np.ones_like(period), decay * np.cos(angle), decay * np.sin(angle)])
+        solution, *_ = np.linalg.lstsq(basis, vout, rcond=None)
+        residual = np.sqrt(np.mean((basis @ solution - vout) ** 2))
+        if residual > FIT_RESIDUAL_V:
+            raise BenchError(f"filter samples at {temperature} C, {level} input, leave the biquad's "
+                             f"decay by {residual * 1e6:.1f} uV rms")
+        points.append((temperature, f"{vin.mean():.9g}", f"{solution[0]:.9g}"))
+    return points
+
+
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     header = os.environ["SIGNOFF_HEADER"]
@@ -59,7 +92,7 @@ def main():
         log.close()
         logs[name] = check(folder, name, process)
 
-    points = POINT.findall(logs["filter"])
+    points = settled_points(logs["filter"])
     (folder / "filter_points.dat").write_text("".join(" ".join(point) + "\n" for point in points))
     for name, value in measure(folder).items():
         print(f"{name} = {value:.6g}")

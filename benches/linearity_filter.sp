@@ -47,10 +47,7 @@ radc_high OUT_HIGH 0 10meg
 .ic v(xhigh.bottom_feedback)={vag} v(xhigh.bottom_couple)={vag}
 
 * the filter op-amps see only capacitors at dc, where gmin stepping stalls
-.options gminsteps=0
-
-* at the default reltol the charge error of each phase moves the settled gain by up to 0.5 %
-.options reltol=3e-4
+.options gminsteps=0 klu method=gear reltol=1e-4
 
 .control
 save v(vag) v(in_low) v(in_high) v(out_low) v(out_high)
@@ -74,14 +71,19 @@ foreach temperature 27 -40 125
   reset
   option temp=$temperature
 
-  * settled transfer, mean over the last four periods
+  * adc samples of every period after the first two; the script fits the settled level
   tran 3.90625u 101.5625u
-  meas tran in_low_v avg v(in_low) from=85.9375u to=101.5625u
-  meas tran out_low_v avg v(out_low) from=85.9375u to=101.5625u
-  meas tran in_high_v avg v(in_high) from=85.9375u to=101.5625u
-  meas tran out_high_v avg v(out_high) from=85.9375u to=101.5625u
-  echo "filter_point $temperature $&in_low_v $&out_low_v"
-  echo "filter_point $temperature $&in_high_v $&out_high_v"
+  let k = 2
+  while k < 26
+    let sample_time = 1.953125u + k*3.90625u - 100n
+    meas tran in_low_k find v(in_low) at=$&sample_time
+    meas tran out_low_k find v(out_low) at=$&sample_time
+    meas tran in_high_k find v(in_high) at=$&sample_time
+    meas tran out_high_k find v(out_high) at=$&sample_time
+    echo "filter_sample $temperature low $&k $&in_low_k $&out_low_k"
+    echo "filter_sample $temperature high $&k $&in_high_k $&out_high_k"
+    let k = k + 1
+  end
 end
 .endc
 .end

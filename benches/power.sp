@@ -2,23 +2,27 @@ pitmon supply current
 .include circuits/ina.spice
 .include circuits/pitmon.spice
 
-* supply ramp and bench sources
+* supply ramp, with the reference, bias current and pins following it
 vdd VDD 0 pwl(0 0 20u {vdd})
-iref IREF 0 2u
-rref IREF 0 50meg
-vref vref_source 0 0.9
+vref vref_source 0 pwl(0 0 20u 0.9)
 rvref vref_source VREF 100
-vclk clk_source 0 pulse(0 {vdd} 25u 5n 5n 1.94812u 3.90625u)
+vclk_unit clk_unit 0 pulse(0 1 25u 5n 5n 1.94812u 3.90625u)
+bclk clk_source 0 v=v(clk_unit)*v(VDD)
 rclk clk_source CLK 200
-vcode3 code3_source 0 {vdd}
+bcode3 code3_source 0 v=v(VDD)
 rcode3 code3_source CODE3 1k
 rcode2 CODE2 0 1k
 rcode1 CODE1 0 1k
 rcode0 CODE0 0 1k
 
+biref IREF 0 i=2u*min(v(VDD)/{vdd}, 1)*(1 - exp(-max(v(IREF), 0)/25m))
+rref IREF 0 50meg
+
 xdut VDD 0 IREF VREF CLK CODE0 CODE1 CODE2 CODE3 OUT pitmon
 cadc OUT 0 2p
 radc OUT 0 10meg
+
+.options method=gear
 
 * 20 clock periods once the bias has settled
 .tran 0.1u 200u

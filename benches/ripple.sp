@@ -49,7 +49,7 @@ radc_rippled OUT_RIPPLED 0 10meg
 .ic v(xrippled.xfilter.bottom_feedback)={vag} v(xrippled.xfilter.bottom_couple)={vag}
 
 * the filter op-amps see only capacitors at dc, where gmin stepping stalls
-.options gminsteps=0
+.options gminsteps=0 klu method=gear
 
 .control
 save v(out_quiet) v(out_rippled) v(xquiet.ina_out) v(xquiet.vag)
@@ -73,12 +73,12 @@ reset
 
 tran 10n 599.609375u 0 20n
 
-* filtered output at the end of each clock period over the last 0.5 ms
+* adc samples, 100 ns before each clock edge that ends phase 2, over the last 0.5 ms
 let period = 3.90625u
 let worst = 0
 let k = 0
 while k < 128
-  let sample_time = 599.609375u - 20n - k*period
+  let sample_time = 599.609375u - 100n - k*period
   meas tran quiet_v find v(out_quiet) at=$&sample_time
   meas tran rippled_v find v(out_rippled) at=$&sample_time
   let shift = abs(rippled_v - quiet_v)

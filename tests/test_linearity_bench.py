@@ -2,6 +2,7 @@ import importlib.util
 from pathlib import Path
 from types import SimpleNamespace
 
+import numpy as np
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -10,20 +11,15 @@ bench = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(bench)
 
 LOG = """Doing analysis at TEMP = 27.000000 and TNOM = 27.000000
-filter_point 27 0.5 0.501839
-filter_point 27 1.2 1.20284
-in_low_v            =  5.000000e-01
-filter_point -40 0.5 0.500835
+filter_sample 27 low 2 0.5 0.501839
+filter_sample 27 high 2 1.2 1.20284
+in_low_k            =  5.000000e-01
+filter_sample -40 low 2 0.5 0.500835
 """
 
 
 def write_log(folder, name, text):
     (folder / f"{name}.log").write_text(text)
-
-
-def test_points_are_read_in_order():
-    assert bench.POINT.findall(LOG) == [("27", "0.5", "0.501839"), ("27", "1.2", "1.20284"),
-                                        ("-40", "0.5", "0.500835")]
 
 
 def test_clean_log_passes(tmp_path):
@@ -43,3 +39,33 @@ def test_exit_status_fails(tmp_path):
     write_log(tmp_path, "dc", LOG)
     with pytest.raises(bench.BenchError, match="exited with 1"):
         bench.check(tmp_path, "dc", SimpleNamespace(returncode=1))
+
+
+def sample_log(settled, amplitude, periods=range(2, 26), temperature="27", level="low", vin=0.5):
+    lines = []
+    for period in periods:
+        decay = abs(bench.POLE) ** period
+        angle = np.angle(bench.POLE) * period
+        vout = settled + amplitude * decay * (np.cos(angle) - 0.4 * np.sin(angle))
+        lines.append(f"filter_sample {temperature} {level} {period} {vin} {vout:.9f}")
+    return "\n".join(lines) + "\n"
+
+
+def test_settled_level_is_fitted_through_the_decay():
+    text = sample_log(1.2008, 2e-3, level="high", vin=1.2) + sample_log(0.4999, -1e-3)
+    points = {(temperature, float(vin)): float(vout) for temperature, vin, vout in bench.settled_points(text)}
+    assert points[("27", 1.2)] == pytest.approx(1.2008, abs=1e-6)
+    assert points[("27", 0.5)] == pytest.approx(0.4999, abs=1e-6)
+
+
+def test_samples_off_the_decay_fail():
+    lines = sample_log(0.5, 0.0).splitlines()
+    text = "\n".join(line[:-11] + (" 0.500100000" if index % 2 else " 0.499900000")
+                     for index, line in enumerate(lines)) + "\n"
+    with pytest.raises(bench.BenchError, match="uV rms"):
+        bench.settled_points(text)
+
+
+def test_too_few_samples_fail():
+    with pytest.raises(bench.BenchError, match="filter samples"):
+        bench.settled_points(sample_log(0.5, 1e-3, periods=range(2, 8)))

@@ -34,7 +34,7 @@ radc OUT 0 10meg
 .ic v(xfilter.bottom_in)=0.5 v(xfilter.bottom_feedback)=0.6 v(xfilter.bottom_couple)=0.6 v(xfilter.bottom_damp)=0.5
 
 * the op-amps see only capacitors, where gmin stepping stalls and source stepping does not
-.options gminsteps=0
+.options gminsteps=0 method=gear
 
 .save v(VDD) v(P1) v(P1B) v(P1D) v(P1DB) v(P2) v(P2B) v(P2D) v(P2DB)
 .tran 1n 18u 0 10n

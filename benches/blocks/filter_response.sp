@@ -35,11 +35,11 @@ radc OUT 0 10meg
 .ic v(xfilter.bottom_in)=0.5 v(xfilter.bottom_feedback)=0.6 v(xfilter.bottom_couple)=0.6 v(xfilter.bottom_damp)=0.5
 
 * the op-amps see only capacitors, where gmin stepping stalls and source stepping does not
-.options gminsteps=0
+.options gminsteps=0 method=gear reltol=1e-4
 
-* samples fall in the middle of phase 1, while out is held
+* samples fall where the adc takes them, 100 ns before the end of phase 2
 .save v(OUT) v(IN) v(VAG)
-.tran 3.90625u 2.6m 2.9296875u
+.tran 3.90625u 2.6m 1.853125u
 
 .control
 run

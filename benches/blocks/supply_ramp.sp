@@ -1,0 +1,74 @@
+pitmon channel through a 1 ms supply ramp
+.include $ROOT/circuits/sensor_core.spice
+.include $ROOT/circuits/opamp_n.spice
+.include $ROOT/circuits/opamp_p.spice
+.include $ROOT/circuits/offset_dac.spice
+.include $ROOT/circuits/clock_gen.spice
+.include $ROOT/circuits/filter.spice
+.include $ROOT/circuits/ina.spice
+.include $ROOT/circuits/pitmon.spice
+
+* supply ramp, with the reference, bias current and pins following it; the clock runs throughout
+vdd VDD 0 pwl(0 0 1m {vdd})
+vref vref_source 0 pwl(0 0 1m 0.9)
+rvref vref_source VREF 100
+vclk_unit clk_unit 0 pulse(0 1 1.953125u 5n 5n 1.94812u 3.90625u)
+bclk clk_source 0 v=v(clk_unit)*v(VDD)
+rclk clk_source CLK 200
+bcode3 code3_source 0 v=v(VDD)
+rcode3 code3_source CODE3 1k
+rcode2 CODE2 0 1k
+rcode1 CODE1 0 1k
+rcode0 CODE0 0 1k
+biref IREF 0 i=2u*min(v(VDD)/{vdd}, 1)*(1 - exp(-max(v(IREF), 0)/25m))
+rref IREF 0 50meg
+
+xdut VDD 0 IREF VREF CLK CODE0 CODE1 CODE2 CODE3 OUT pitmon
+cadc OUT 0 2p
+radc OUT 0 10meg
+
+* settling to 1 mV needs no tighter reltol than the default
+.options klu method=gear
+
+.control
+save v(out) v(xdut.vag) v(xdut.p1) v(xdut.p2) v(xdut.p1d) v(xdut.p2d) v(VDD) v(IREF)
+tran 0.1u 3m
+
+* final level from the last 20 adc samples
+let period = 3.90625u
+let sum = 0
+let k = 748
+while k < 768
+  let sample_time = 1.953125u + k*period - 100n
+  meas tran out_k find v(out) at=$&sample_time
+  let sum = sum + out_k
+  let k = k + 1
+end
+let out_final = sum/20
+
+* last adc sample more than 1 mv from the final level
+let settled_at = 0
+let k = 256
+while k < 748
+  let sample_time = 1.953125u + k*period - 100n
+  meas tran out_k find v(out) at=$&sample_time
+  if abs(out_k - out_final) gt 1m
+    let settled_at = sample_time + period
+  end
+  let k = k + 1
+end
+let settle_after_ramp_us = (settled_at - 1m)*1e6
+
+* phase overlap and analog ground during the ramp
+let half = v(VDD)/2
+let overlap = (v(xdut.p1) gt half) * (v(xdut.p2) gt half)
+let all_on = overlap * (v(xdut.p1d) gt half) * (v(xdut.p2d) gt half)
+meas tran overlap_s integ overlap from=0 to=1m
+meas tran all_on_s integ all_on from=0 to=1m
+meas tran vag_min_v min v(xdut.vag) from=0 to=1m
+meas tran iref_min_v min v(IREF)
+let overlap_us = overlap_s*1e6
+let all_on_us = all_on_s*1e6
+print out_final settle_after_ramp_us overlap_us all_on_us vag_min_v iref_min_v
+.endc
+.end

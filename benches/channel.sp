@@ -15,8 +15,8 @@ rcode2 CODE2 0 1k
 rcode1 CODE1 0 1k
 rcode0 CODE0 0 1k
 
-* reference current sink, 2 ua once vdd is up; it loses its current below 0.1 v on the pin
-* so that iref is never pulled under ground while the core is still off
+* the reference sink loses its 2 ua below about 0.1 v on the pin, so that iref is never
+* pulled under ground while the core is still off
 biref IREF 0 i=2u*min(v(VDD)/{vdd}, 1)*(1 - exp(-max(v(IREF), 0)/25m))
 rref IREF 0 50meg
 
@@ -36,8 +36,8 @@ rdie die 0 1meg
 save v(out) v(die)
 tran 0.1u 3m
 
-* the adc samples out 100 ns before the clock edge that ends phase 2, once the
-* late-phase kick has settled; the reading is the mean of the last 20 samples
+* adc samples of the last 20 periods, 100 ns before the clock edge that ends phase 2,
+* where the late-phase kick has settled
 let period = 3.90625u
 let sum = 0
 let k = 742

@@ -342,7 +342,7 @@ def deck(header, netlist_path, copies, lines, nets, vdd):
         *probe_lines,
         "",
         "* gmin stepping stalls on the integrators' 10 meg loops at ff, 125 c, 1.62 v with high",
-        "* passives, while source stepping from zero converges at every corner",
+        "* passives, while source stepping from zero converges at every corner and crossing",
         ".options gminsteps=0",
         "",
         ".control",

@@ -175,7 +175,7 @@ source behind 100 ohm through the same res_high_po divider and 9.8 pF
 capacitor as the offset DAC. IN is driven through 2.5 kohm, an estimate of
 the amplifier's output resistance near the clock frequency. The deck starts at 0.5 V from
 the predicted state, steps IN to 1.1 V at 600 us and runs to 2.6 ms. OUT and IN
-are sampled in the middle of phase 1, while OUT is held. The 1 kHz gain is the
+are sampled 100 ns before the end of phase 2, where the ADC samples OUT. The 1 kHz gain is the
 transform of the sampled step response, f0 follows from that gain and the Q
 of the overshoot for a second-order low-pass, and the settling time is to
 0.1 % of the step.
@@ -196,6 +196,10 @@ clock_phases.sp     duty_p1_pct        48.8           48.3             48.9     
 clock_phases.sp     duty_p2_pct        48.8           48.3             48.9                         schematic
 clock_phases.sp     edge_max_ns        4.3            4.9              3.2                          schematic
 ==================  =================  =============  ===============  ===============  ==========  =========
+
+The filter rows of the table come from the earlier version of the deck, which integrated
+with the trapezoidal rule at the default reltol and sampled in the middle of phase 1. They
+have not been rerun with gear at reltol 1e-4.
 
 The ideal column holds the response of the capacitor ratios alone, or the
 target where one is set. The gain at 1 kHz is within 0.06 dB, f0 within
@@ -233,6 +237,11 @@ reltol 3e-3                                                0.9993
 reltol 3e-3, chgtol 1e-17                                  1.0026
 reltol 3e-3, gear integration                              1.0092
 =========================================================  =======
+
+A fit of the settled level to the samples of the linearity filter deck (gear, reltol 1e-4,
+tt 27 C, inputs 0.5 and 1.2 V) gives 1.0015 from 0.1 ms of samples, 1.0032 at reltol 1e-3
+and 1.0004 at reltol 1e-5, so the dependence on reltol remains under gear and has not
+converged at 1e-4.
 
 The reference at reltol 1e-4 puts the gain near 1.0014, so the schematic has
 a gain error of about 0.14 %, which only changes the slope. A DC transfer

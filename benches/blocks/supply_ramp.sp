@@ -8,7 +8,7 @@ pitmon channel through a 1 ms supply ramp
 .include $ROOT/circuits/ina.spice
 .include $ROOT/circuits/pitmon.spice
 
-* supply ramp, with the reference, bias current and pins following it; the clock runs throughout
+* supply ramp, with the reference, bias current and pins following it and the clock running
 vdd VDD 0 pwl(0 0 1m {vdd})
 vref vref_source 0 pwl(0 0 1m 0.9)
 rvref vref_source VREF 100
@@ -27,7 +27,7 @@ xdut VDD 0 IREF VREF CLK CODE0 CODE1 CODE2 CODE3 OUT pitmon
 cadc OUT 0 2p
 radc OUT 0 10meg
 
-* settling to 1 mV needs no tighter reltol than the default
+* settling to 1 mv needs no tighter reltol than the default
 .options klu method=gear
 
 .control
@@ -65,7 +65,8 @@ let overlap = (v(xdut.p1) gt half) * (v(xdut.p2) gt half)
 let all_on = overlap * (v(xdut.p1d) gt half) * (v(xdut.p2d) gt half)
 meas tran overlap_s integ overlap from=0 to=1m
 meas tran all_on_s integ all_on from=0 to=1m
-meas tran vag_min_v min v(xdut.vag) from=0 to=1m
+meas tran vag_up when v(xdut.vag)=0.55 rise=1
+meas tran vag_min_v min v(xdut.vag) from=$&vag_up to=1m
 meas tran iref_min_v min v(IREF)
 let overlap_us = overlap_s*1e6
 let all_on_us = all_on_s*1e6

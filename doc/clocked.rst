@@ -143,11 +143,12 @@ capacitors turn it into output ripple directly.
 ripple, ff 125 C 1.62 V low passives, schematic  change                      shift_c
 ===============================================  ==========================  =======
 earlier bench (trapezoidal, end of period)       none                        0.294
-present bench                                    none                        not run
+present bench                                    none                        0.291
 present bench                                    xcag 20 pF                  0.222
 present bench                                    filter pair bodies on tail  0.150
 ===============================================  ==========================  =======
 
+At ss, -40 C, 1.62 V with low passives the present bench without a change reads 0.253 C.
 A larger xcag alone does not reach 0.2 C. The bodies of the filter op-amps' input pairs on
 their tail meet it with the present capacitor. The filter inputs sit at VAG (0.6 V), where the
 headroom that kept the bodies on VDD in opamp_p is not needed. That change belongs to
@@ -169,6 +170,7 @@ channel to 0.6 ms, three corners   gear, reltol 1e-3, KLU  117 to 161
 supply ramp, tt                    gear, reltol 1e-3, KLU  604
 channel, tt 27 C, earlier bench    trap, reltol 1e-3       436
 ripple, ff 125 C 1.62 V low pass.  gear, KLU               438 to 483
+ripple, ss -40 C 1.62 V low pass.  gear, KLU               513
 linearity filter deck, tt          gear, reltol 1e-4, KLU  255
 linearity DC deck, tt                                      43
 =================================  ======================  ==========

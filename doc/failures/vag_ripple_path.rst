@@ -17,4 +17,4 @@ Raising xcag from 9.8 to 20 pF only brought the ripple row to 0.222 C at the sam
 because the summing-node path is left. With the bodies of the filter op-amps' pairs on their
 tail and xcag unchanged, the row read 0.150 C. The filter inputs sit at 0.6 V, where the
 headroom reason for keeping the bodies on VDD does not apply. The change is in opamp_p and is
-still to be made there, so the row is not yet shown to hold at this corner.
+still to be made there. The present bench without either change reads 0.291 C at this corner.

@@ -10,7 +10,7 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUT := build/layout/sensor_core.mag
 PYTHON_EXE ?= python3
 
-.PHONY: all test pytest signoff pending channel blocks opamps clocks filter codes crossings mismatch offset headroom core-headroom lock clean layout layout-png
+.PHONY: all test pytest signoff pending channel ramp blocks opamps clocks filter codes crossings mismatch offset headroom core-headroom lock clean layout layout-png
 
 all: test
 
@@ -47,6 +47,9 @@ lock:
 
 channel:
 	$(SIGNOFF) sim signoff/pitmon.toml channel --corner tt
+
+ramp:
+	$(BLOCK_RUN) benches/blocks/supply_ramp.sp tt 27 1.8
 
 blocks: opamps clocks filter codes
 

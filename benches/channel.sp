@@ -30,7 +30,7 @@ radc OUT 0 10meg
 btemp die 0 v=temper
 rdie die 0 1meg
 
-.options klu method=gear reltol=1e-4
+.options klu method=gear reltol=1e-4 trtol=100
 
 .control
 save v(out) v(die)

@@ -23,7 +23,7 @@ cload INA_OUT 0 1.1p
 
 * a filter op-amp as a follower at the analog ground level, loaded by an integrating capacitor
 vfilter_ground FILTER_GROUND 0 0.6
-xfilter_amp VDD 0 VBP VBC FILTER_GROUND FILTER_AMP FILTER_AMP opamp_p
+xfilter_amp VDD 0 VBP VBC FILTER_GROUND FILTER_AMP FILTER_AMP filter_tail filter_tail opamp_p
 cfilter_amp FILTER_AMP 0 5.7p
 
 * die temperature for kt/c

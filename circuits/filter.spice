@@ -7,7 +7,7 @@ xmp A ONB B VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 p
 .subckt filter VDD VSS VBP VBC VAG P1 P1B P1D P1DB P2 P2B P2D P2DB IN OUT
 
 * integrator a, charge moves on phase 1
-xamp_a VDD VSS VBP VBC VAG summing_a integrator_a opamp_p
+xamp_a VDD VSS VBP VBC VAG summing_a integrator_a tail_a tail_a opamp_p
 xc_int_a summing_a integrator_a sky130_fd_pr__cap_mim_m3_1 w=75.76 l=75.76 $ 11.53 pf, unit over 0.01735
 xc_in top_a bottom_in sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85 $ 0.2 pf unit, kt/c about 25 uv at out
 xc_feedback top_a bottom_feedback sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85 $ equal to xc_in for a dc gain of exactly 1
@@ -25,7 +25,7 @@ xs_feedback_out bottom_feedback OUT P1D P1DB VDD VSS filter_switch
 xs_feedback_ground bottom_feedback VAG P2D P2DB VDD VSS filter_switch
 
 * integrator b, charge moves on phase 2
-xamp_b VDD VSS VBP VBC VAG summing_b OUT opamp_p
+xamp_b VDD VSS VBP VBC VAG summing_b OUT tail_b tail_b opamp_p
 xc_int_b summing_b OUT sky130_fd_pr__cap_mim_m3_1 w=53.06 l=53.06 $ 5.66 pf, unit over 0.03532
 xc_couple top_b bottom_couple sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
 xc_damp top_b bottom_damp sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85 $ k4 = 0.03532 from the pole match, sets q

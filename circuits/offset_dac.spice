@@ -87,5 +87,5 @@ xs3_0 S2_0 C3B SEL VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58
 xs3_1 S2_1 C3 SEL VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * voff follower
-xbuf VDD VSS VBP VBC SEL VOFF VOFF opamp_p
+xbuf VDD VSS VBP VBC SEL VOFF VOFF tail_buffer VDD opamp_p
 .ends offset_dac

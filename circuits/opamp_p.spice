@@ -1,5 +1,5 @@
 * pitmon op-amp, pfet_01v8_lvt input pair
-.subckt opamp_p VDD VSS VBP VBC INP INN OUT
+.subckt opamp_p VDD VSS VBP VBC INP INN OUT TAIL WELL
 
 * bias copy, 2 ua, the same halves (w 8, l 20 and w 12, l 1) as the core mirror
 xmb_a nb1 VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58
@@ -11,16 +11,16 @@ xmbn2 vbt nbn VSS VSS sky130_fd_pr__nfet_01v8 w=2.15 l=4 ad=0.62 as=0.62 pd=4.88
 xmbp vbt vbt VDD VDD sky130_fd_pr__pfet_01v8_lvt w=80 l=4 ad=23.2 as=23.2 pd=160.58 ps=160.58 $ w/l 20 at 2 ua, weak inversion, low vdsat
 
 * tail, 4 x the diode = 8 ua
-xmt_1 tail vbt VDD VDD sky130_fd_pr__pfet_01v8_lvt w=80 l=4 ad=23.2 as=23.2 pd=160.58 ps=160.58
-xmt_2 tail vbt VDD VDD sky130_fd_pr__pfet_01v8_lvt w=80 l=4 ad=23.2 as=23.2 pd=160.58 ps=160.58
-xmt_3 tail vbt VDD VDD sky130_fd_pr__pfet_01v8_lvt w=80 l=4 ad=23.2 as=23.2 pd=160.58 ps=160.58
-xmt_4 tail vbt VDD VDD sky130_fd_pr__pfet_01v8_lvt w=80 l=4 ad=23.2 as=23.2 pd=160.58 ps=160.58
+xmt_1 TAIL vbt VDD VDD sky130_fd_pr__pfet_01v8_lvt w=80 l=4 ad=23.2 as=23.2 pd=160.58 ps=160.58
+xmt_2 TAIL vbt VDD VDD sky130_fd_pr__pfet_01v8_lvt w=80 l=4 ad=23.2 as=23.2 pd=160.58 ps=160.58
+xmt_3 TAIL vbt VDD VDD sky130_fd_pr__pfet_01v8_lvt w=80 l=4 ad=23.2 as=23.2 pd=160.58 ps=160.58
+xmt_4 TAIL vbt VDD VDD sky130_fd_pr__pfet_01v8_lvt w=80 l=4 ad=23.2 as=23.2 pd=160.58 ps=160.58
 
-* input pair
-xm1_a nd INN tail VDD sky130_fd_pr__pfet_01v8_lvt w=40 l=8 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ 640 um2 per side, 0.43 mv sigma
-xm1_b nd INN tail VDD sky130_fd_pr__pfet_01v8_lvt w=40 l=8 ad=11.6 as=11.6 pd=80.58 ps=80.58
-xm2_a o1 INP tail VDD sky130_fd_pr__pfet_01v8_lvt w=40 l=8 ad=11.6 as=11.6 pd=80.58 ps=80.58
-xm2_b o1 INP tail VDD sky130_fd_pr__pfet_01v8_lvt w=40 l=8 ad=11.6 as=11.6 pd=80.58 ps=80.58
+* input pair in a well of its own, tied to TAIL in the filter to keep VDD ripple off the virtual grounds
+xm1_a nd INN TAIL WELL sky130_fd_pr__pfet_01v8_lvt w=40 l=8 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ 640 um2 per side, 0.43 mv sigma
+xm1_b nd INN TAIL WELL sky130_fd_pr__pfet_01v8_lvt w=40 l=8 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xm2_a o1 INP TAIL WELL sky130_fd_pr__pfet_01v8_lvt w=40 l=8 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xm2_b o1 INP TAIL WELL sky130_fd_pr__pfet_01v8_lvt w=40 l=8 ad=11.6 as=11.6 pd=80.58 ps=80.58
 
 * cascoded mirror load
 xm3 x3 nd VSS VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=6 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ w/l 2.7, longer cuts the low input range and a larger area the filter phase margin

@@ -6,7 +6,7 @@ iref iref 0 2u
 rref iref 0 50meg
 xcore vdd 0 iref e1 e8 vbp vbc sensor_core
 vin inp 0 dc 0.6
-xa vdd 0 vbp vbc inp out out opamp_p
+xa vdd 0 vbp vbc inp out out tail vdd opamp_p
 cl out 0 3p
 .control
 set noaskquit

@@ -51,6 +51,10 @@ radc_rippled OUT_RIPPLED 0 10meg
 * the filter op-amps see only capacitors at dc, where gmin stepping stalls
 .options gminsteps=0 klu method=gear
 
+* the shift is a difference at fixed instants and moved by 0.5 mC with trtol raised from 7,
+* at a third of the cpu time
+.options trtol=100
+
 .control
 save v(out_quiet) v(out_rippled) v(xquiet.ina_out) v(xquiet.vag)
 save v(xquiet.xfilter.summing_a) v(xquiet.xfilter.summing_b)

@@ -93,3 +93,106 @@ taken and the test or run that covers it.
        READY on that edge and restart the count, even for an unchanged code. The user
        holds CODE and LOAD until READY falls.
      - logic bench with an asynchronous LOAD (not built yet, listed in signoff/pending)
+
+Review of the first channel
+---------------------------
+
+The first channel, with every block on transistors, was reviewed once it had landed. The
+review read the netlists and benches and ran what sign-off does not run: mismatch seeds of
+the linearity bench, an operating-point offset deck, the short benches at crossings of
+process, passives, supply and temperature, and the channel's waveforms under both
+integration methods and a 1 ms supply ramp. Its findings and the fixes taken are below. The
+figures of the fixes are schematic runs unless the extracted core is named, and each names
+its bench and corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 36 8 34 30
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R1
+     - The input-referred offset sigma was 0.92 mV (5.1 C) against the plan's 0.55 mV, so
+       the 3-sigma lowest output fell outside the ADC window and the code range covered
+       about 1.8 sigma. The largest shares came from opamp_p's load mirror, the difference
+       stage's w 0.35 resistors, the opamp_n loads and the core mirror.
+     - high
+     - The op-amp load mirrors run at a lower gm/Id over a larger area (opamp_n pfet_01v8_lvt
+       w 34, l 20, opamp_p nfet_01v8_lvt w 16, l 6). Every ratio resistor of the amplifier
+       and the VOCM divider is res_high_po_1p41, the VOFF taps res_high_po_2p85. The core
+       mirror halves grew from w 4, l 8 to w 8, l 20, and its offset share fell from 0.27 to
+       0.11 mV.
+     - ``make mismatch`` (linearity, tt, 32 samples) and ``make offset`` (200 operating
+       points, by block), both recorded in the offset page; output_low_mismatch and
+       output_high_mismatch in CI
+   * - R2
+     - Supply ripple read 0.294 C at ff, 125 C, 1.62 V with low passives, and 0.247 C at
+       ss, -40 C, 1.62 V with low passives. VAG took the ripple from the filter side.
+     - high
+     - The ripple reached VAG and the summing nodes through the gate-to-body capacitance of
+       the filter op-amps' input pairs, whose well was on VDD. opamp_p now takes the pair's
+       well as a port (WELL), and the filter ties it to the pair's own tail. A3 and the VOFF
+       follower keep it on VDD, because their inputs sit near 0.3 V.
+     - supply_ripple at every corner and supply_ripple_low_vdd (ff_hot at 1.62 V) in CI;
+       the crossing record
+   * - R3
+     - The clocked decks rang under the trapezoidal rule, and the channel and linearity
+       benches disagreed by about 0.33 C at each end at tt.
+     - high
+     - Every clocked deck integrates with gear. The channel and linearity filter decks run
+       at reltol 1e-4. The linearity deck fits the settled level with the biquad's own
+       poles.
+     - agreement table and the half-step and tenth-reltol runs in the clocked testbench
+       page
+   * - R4
+     - OUT takes a kick at each late-phase edge, and the channel's period mean carried
+       0.12 to 0.26 C of it.
+     - medium
+     - OUT is read 100 ns before the CLK edge that ends phase 2, where the ADC samples, in
+       the channel, ripple and linearity benches.
+     - channel rows; ripple rows; the sampling window in the datasheet
+   * - R5
+     - The channel bench started as no chip does: IREF pulled below ground, VREF and CODE
+       before VDD, a full-swing CLK at VDD = 0. The clock phases overlapped between about
+       0.3 and 1.0 V of VDD.
+     - medium
+     - The channel bench ramps VREF, the pins and an IREF sink with compliance with VDD.
+       The overlap below 1 V is not removed. It is documented with its recovery time from a
+       1 ms ramp (``make ramp``).
+     - channel bench at every corner; the ramp run in the clocked testbench page
+   * - R6
+     - The log check failed a run on 'gmin stepping failed' although ngspice then
+       converged, in the stability bench at ff, 125 C, 1.62 V with high passives.
+     - medium
+     - The stability deck switches gmin stepping off, so its operating points converge by
+       source stepping after the direct attempt, with no failure line. The log check is
+       unchanged. The direct attempt still fails there, so the operating point does not
+       converge directly yet.
+     - stability at every corner and crossing (crossing record)
+   * - R7
+     - Devices that must be saturated kept 3.5 to 14 mV above vdsat at the fast, hot,
+       low-supply crossings.
+     - medium
+     - The core cascodes run in weak inversion at w/l 24 with a smaller bias drop, and the
+       op-amp bias copies use the core's own halves. Every listed device keeps at least
+       50 mV.
+     - ``make headroom`` at the three corners and four crossings, recorded in the offset
+       page and the sensor core page
+   * - R8
+     - A drawn 0.35 um resistor is extracted as res_high_po_0p35, which the review read
+       11.9 % above the generic model of the same length.
+     - medium
+     - Every resistor of circuits/ uses its width's own model with l sized by simulation.
+       In the kit installed here the width models wrap the generic one and read the same
+       value (26.87 kohm at w 0.35, l 26, tt), so the 11.9 % was not seen.
+     - core row on the schematic and on the extraction at every corner
+   * - R9
+     - The noise estimate left out the filter op-amps' own noise.
+     - low
+     - The noise bench adds the in-band and folded noise of a filter op-amp, at a noise gain
+       of 2 for each of the two, to the estimate. Its log and figures give the pnp and poly
+       resistor noise by the kit model names, which survive extraction.
+     - noise row (noise_pnp_uv and noise_poly_uv beside noise_c_rms)

@@ -14,7 +14,10 @@ opamp_p followers on the VAG divider and xcag at ff, 125 C, 1.62 V gave 1.26 mV 
 inverting inputs couple in the same way into the summing nodes.
 
 Raising xcag from 9.8 to 20 pF only brought the ripple row to 0.222 C at the same corner,
-because the summing-node path is left. With the bodies of the filter op-amps' pairs on their
-tail and xcag unchanged, the row read 0.150 C. The filter inputs sit at 0.6 V, where the
-headroom reason for keeping the bodies on VDD does not apply. The change is in opamp_p and is
-still to be made there. The present bench without either change reads 0.291 C at this corner.
+because the summing-node path is left. The fix is at the cause: opamp_p takes the well of its
+input pair as a port (WELL) and exports the pair's common source (TAIL), and the filter ties
+the two together in both op-amps. The filter inputs sit at 0.6 V, where the headroom reason
+for keeping the well on VDD does not apply. A3 and the VOFF follower keep it on VDD. The
+ripple bench then read 0.195 C at ff, 125 C, 1.62 V with low passives, 0.063 C at ss, -40 C,
+1.62 V with low passives and 0.052 C at tt (schematic, signoff sim of the ripple bench at
+each corner).

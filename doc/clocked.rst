@@ -18,21 +18,20 @@ which is 1.853 us after the falling CLK edge that starts it. The rising edge of 
 xc_damp, last held at VAG, to OUT, so OUT takes a kick at the start of phase 2 and settles
 during the phase. Every deck that reads OUT uses this instant.
 
-==============  ==============  =========  ============  ===========  ==========
-corner          kick at OUT mV  settle us  sample at us  margin us    run
-==============  ==============  =========  ============  ===========  ==========
-tt, 27 C        +10.0           1.10       1.853         0.75         0.6 ms
-tt, 125 C       +40.7           1.54       1.853         0.31         3 ms
-ss_cold         -17.3           1.39       1.853         0.46         0.6 ms
-ff_hot          +41.4           1.20       1.853         0.65         0.6 ms
-ff_hot          +38.1           1.15       1.853         0.71         3 ms
-==============  ==============  =========  ============  ===========  ==========
+==============  ==============  =========  ============  ===========
+corner          kick at OUT mV  settle us  sample at us  margin us
+==============  ==============  =========  ============  ===========
+tt, 27 C        +8.4            0.94       1.853         0.91
+tt, -40 C       -14.6           0.93       1.853         0.92
+tt, 125 C       +38.9           1.31       1.853         0.55
+ss_cold         -16.2           1.21       1.853         0.64
+ff_hot          +35.9           0.81       1.853         1.04
+==============  ==============  =========  ============  ===========
 
-The kick is taken in the last phase 2 of a channel run from the supply ramp (schematic), and
-the settling time runs from the falling CLK edge to the last point more than 0.1 mV from the
-sample. The 0.6 ms runs used reltol 1e-3, and OUT had not reached its final level in them.
-The 3 ms run is the channel bench itself. The kick grows with OUT - VAG, so it is largest at
-125 C.
+The kick is taken in the last phase 2 of the channel bench (3 ms from the supply ramp) in
+one ``signoff run signoff/pitmon.toml`` (extracted sensor core, other blocks schematic), and
+the settling time runs from the start of phase 2 to the last point more than 0.1 mV from
+the sample. The kick grows with OUT - VAG, so it is largest at 125 C.
 
 The channel reading is the mean of the samples of the last 20 periods. The linearity filter
 deck prints the samples of every period after the first two, and the bench fits the settled
@@ -63,41 +62,44 @@ whole periods) read 0.76886 V at tt, 27 C, 0.56 mV above the present one (0.7683
 
 At half the step limit (1 us against 2 us) the linearity filter deck at 27 C gives a settled
 gain of 1.00147, the same as at the bench's own limit to within 1e-7, so the step is not what
-moves the figure. The channel and ripple benches have not been run at half the step or at a
-tenth of the reltol.
+moves the figure.
+
+The channel deck raises the truncation tolerance (trtol 100 against the default 7), which
+cuts its CPU time by two thirds because the step is then set by the clock edges and the
+step limit rather than by the truncation error. In 0.62 ms channel runs at tt, 27 C
+(schematic, reltol 1e-4) the mean of the ADC samples was 0.77972 V at trtol 7 and 0.77980 V
+at trtol 100, 0.08 mV (0.012 C) apart, and 0.78006 V at reltol 1e-3. The ripple deck raises
+it too. Its shift at ff, 125 C, 1.62 V with low passives read 0.1951 C at trtol 7 and
+0.1956 C at trtol 100. The linearity filter deck keeps the default, because its fit of the
+settled level moved the nonlinearity at tt from 0.136 to 0.220 C at trtol 100.
+
+A channel run at a tenth of the reltol (1e-5, trtol 100, tt, 125 C) did not finish within
+signoff's 30 minutes, so the channel figure is not shown at a tenth of the reltol. The
+half-step and tenth-reltol checks of the channel and ripple benches are still open.
 
 Agreement of channel and linearity
 ----------------------------------
 
 The channel bench reads OUT through the nominal line, and the linearity bench's transfer is
-read through the same line at the same temperature. Both are schematic runs.
+read through the same line at the same temperature. Both come from one
+``signoff run signoff/pitmon.toml`` (extracted sensor core, other blocks schematic). The
+channel errors are signed here (the bench prints their magnitude).
 
 ========  ========  ==================  ====================  ==========
 corner    temp C    channel error C     linearity error C     difference
 ========  ========  ==================  ====================  ==========
-tt        27        -0.083              -0.060                0.023
-tt        -40       not run             -0.035
-tt        125       +0.408              +0.399                0.009
-ff_hot    125       +0.264              +0.254                0.010
-ss_cold   -40       not run
+tt        -40       +0.037              -0.047                0.084
+tt        27        -0.134              -0.135                0.001
+tt        125       +0.051              +0.084                0.033
+ss_cold   -40       -0.001              -0.071                0.070
+ff_hot    125       -0.151              -0.108                0.043
 ========  ========  ==================  ====================  ==========
 
-The channel errors are signed here (the bench prints their magnitude). The linearity bench
-gives the following figures.
-
-========  ==============  =========  =========  ======
-corner    nonlinearity_c  out_min_v  out_max_v  span_v
-========  ==============  =========  =========  ======
-tt        0.153           0.3298     1.4134     1.0836
-ff_hot    0.156           0.3297     1.4124     1.0828
-========  ==============  =========  =========  ======
-
-At ff_hot the linearity error at the corner's own temperature is taken from the same
-transfer at 125 C. The earlier benches differed by about 0.33 C at each end at tt and by
-0.34 C at ff_hot. The present benches differ from them in three ways: the channel reads the
-ADC's samples instead of a period mean that carries the kick, the linearity deck fits the
-settled level instead of averaging four periods before the filter has settled, and both run
-at reltol 1e-4 under gear instead of 1e-3 and 3e-4 under trap.
+The earlier benches differed by about 0.33 C at each end at tt and by 0.34 C at ff_hot. The
+present benches differ from them in three ways: the channel reads the ADC's samples instead
+of a period mean that carries the kick, the linearity deck fits the settled level instead of
+averaging four periods before the filter has settled, and both run at reltol 1e-4 under gear
+instead of 1e-3 and 3e-4 under trap.
 
 Start-up
 --------
@@ -148,11 +150,13 @@ present bench                                    xcag 20 pF                  0.2
 present bench                                    filter pair bodies on tail  0.150
 ===============================================  ==========================  =======
 
-At ss, -40 C, 1.62 V with low passives the present bench without a change reads 0.253 C.
-A larger xcag alone does not reach 0.2 C. The bodies of the filter op-amps' input pairs on
-their tail meet it with the present capacitor. The filter inputs sit at VAG (0.6 V), where the
-headroom that kept the bodies on VDD in opamp_p is not needed. That change belongs to
-opamp_p and is not made here.
+At ss, -40 C, 1.62 V with low passives the bench without a change read 0.253 C. A larger
+xcag alone does not reach 0.2 C. opamp_p now takes the well of its input pair as a port, and
+the filter ties it to the pair's tail in both op-amps, with xcag unchanged. The filter inputs
+sit at VAG (0.6 V), where the headroom that keeps the well on VDD in A3 and the VOFF follower
+is not needed. With the change the ripple bench reads 0.052 C at tt, 0.066 C at ss_cold,
+0.135 C at ff_hot, 0.196 C at ff, 125 C, 1.62 V with low passives and 0.066 C at ss, -40 C,
+1.62 V with low passives (schematic, the sign-off run and the crossing record).
 
 CPU time
 --------
@@ -175,5 +179,7 @@ linearity filter deck, tt          gear, reltol 1e-4, KLU  255
 linearity DC deck, tt                                      43
 =================================  ======================  ==========
 
-At reltol 1e-4 the channel costs about 0.5 CPU s for each simulated microsecond, three
-times the cost at 1e-3, so the five channel runs of CI exceed their share.
+At reltol 1e-4 and the default trtol the channel cost about 0.5 CPU s for each simulated
+microsecond, three times the cost at 1e-3. With trtol 100 the channel at tt, 125 C took
+594 CPU s and the ripple bench at ff, 125 C, 1.62 V with low passives 153 CPU s (schematic,
+signoff sim on a loaded machine).

@@ -10,6 +10,10 @@ chip's ADC. At the default code the output follows
 
     OUT = 0.330 V + 6.55 mV/C x (T + 40 C)
 
+The sensor core is drawn (layout/sensor_core.tcl) and every bench that holds it simulates
+its extracted netlist. The other blocks are simulated as schematics with estimated wire
+loads.
+
 Pins
 ----
 
@@ -42,18 +46,57 @@ Pins
      - output
      - filtered output for an ADC input of 2 pF and 10 Mohm
 
-Results
--------
+Sampling window
+---------------
 
-Every figure below comes from the schematic (every block transistors, estimated wire loads)
-in one ``signoff sim`` run of the named bench at the named corner: tt is 1.8 V and 27 C,
-ss_cold is the slow process at 1.62 V and -40 C with high resistors and capacitors, ff_hot
-the fast process at 1.98 V and 125 C with low ones. The channel bench runs at the corner's
-own temperature except where a temperature is given.
+OUT takes a kick when the late phase-2 switches connect the damping capacitor, and settles
+during the phase. The ADC must sample OUT late in phase 2, at most 100 ns before the rising
+CLK edge that ends it (1.853 us after the phase starts). The table gives the kick and the
+time after the start of phase 2 at which OUT is back within 0.1 mV of its sampled value, in
+the last phase 2 of the channel bench (schematic with the extracted core).
 
 .. list-table::
    :header-rows: 1
-   :widths: 22 14 16 14 14 14
+   :widths: 24 16 16 20
+
+   * - corner
+     - kick (mV)
+     - settled after (us)
+     - margin to the sample (us)
+   * - tt, 27 C
+     - +8.4
+     - 0.94
+     - 0.91
+   * - tt, 125 C
+     - +38.9
+     - 1.31
+     - 0.55
+   * - tt, -40 C
+     - -14.6
+     - 0.93
+     - 0.92
+   * - ss_cold
+     - -16.2
+     - 1.21
+     - 0.64
+   * - ff_hot
+     - +35.9
+     - 0.81
+     - 1.04
+
+Results
+-------
+
+Every figure below comes from one ``signoff run signoff/pitmon.toml`` on this netlist: the
+extracted sensor core with the schematics of every other block. tt is 1.8 V and 27 C,
+ss_cold the slow process at 1.62 V and -40 C with high resistors and capacitors, ff_hot the
+fast process at 1.98 V and 125 C with low ones. The channel bench runs at the corner's own
+temperature except where a temperature is given. The core row is from
+``signoff run signoff/sensor_core.toml`` (extracted core alone).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 12 14 14 14 14
 
    * - figure
      - bench
@@ -64,99 +107,123 @@ own temperature except where a temperature is given.
    * - nonlinearity (C)
      - linearity
      - at most 0.75
-     - 0.167
-     - 0.239
-     - 0.119
+     - 0.136
+     - 0.196
+     - 0.077
    * - lowest output (V)
      - linearity
      - at least 0.25
-     - 0.3326
-     - 0.3332
-     - 0.3316
+     - 0.3297
+     - 0.3295
+     - 0.3292
    * - highest output (V)
      - linearity
      - at most 1.55
-     - 1.4155
-     - 1.4164
-     - 1.4135
+     - 1.4113
+     - 1.4125
+     - 1.4100
    * - output span (V)
      - linearity
      - at least 1.0
-     - 1.0829
-     - 1.0833
-     - 1.0818
+     - 1.0816
+     - 1.0830
+     - 1.0809
    * - amplifier nonlinearity (%)
      - ina
      - at most 0.1
-     - 0.00023
-     - 0.00080
-     - 0.00087
+     - 0.00025
+     - 0.0018
+     - 0.0015
    * - noise, 1 Hz to 1 kHz (C rms, estimate)
      - noise
      - at most 0.1
-     - 0.062
+     - 0.061
      - 0.055
-     - 0.069
+     - 0.068
    * - shift by 20 mVpp at 1 MHz on VDD (C)
      - ripple
      - at most 0.25
-     - 0.175
-     - 0.159
-     - 0.214
+     - 0.052
+     - 0.066
+     - 0.135 (0.196 at 1.62 V)
    * - lowest phase margin of the nine loops (deg)
      - stability
      - at least 55
-     - 69.1
-     - 73.8
-     - 60.0
+     - 66.2
+     - 72.5
+     - 56.8
    * - supply current (uA)
      - power
      - at most 350
-     - 226.4
+     - 233.7
      - not run
      - not run
    * - reading error at -40, 27, 125 C (C)
      - channel
      - at most 2.0 (tt)
-     - 0.07, 0.00, 1.06
+     - 0.04, 0.13, 0.05
      -
      -
    * - reading error at the corner (C)
      - channel
      - at most 5.0
+     - 0.13
      - 0.00
-     - 0.46
-     - 0.76
+     - 0.15
    * - sensor core nonlinearity (C)
      - core
      - at most 0.4
-     - 0.158
-     - 0.176
-     - 0.126
+     - 0.159
+     - 0.127
+     - 0.133
+
+The lowest phase margin is that of filter op-amp B in phase 1 at every corner. The crossings
+of process, supply, temperature and passives that the locked corners leave out are recorded
+in the crossings page, with the saturation margins of every listed device.
 
 The noise figure is an estimate. ngspice has no periodic noise analysis, so the bench adds
 the integrated ``.noise`` of the continuous-time path (sensor core and amplifier, 1 Hz to
-1 kHz) to the filter's sampled kT/C of its four 0.2 pF switched capacitors and the amplifier's
-wideband noise folded by the sampler, both by formula, and divides by the simulated slope.
+1 kHz), the filter's sampled kT/C of its four 0.2 pF switched capacitors, the amplifier's
+wideband noise folded by the sampler, and the in-band and folded noise of the two filter
+op-amps (a follower at the analog ground level, taken at a noise gain of 2 each), all added
+in power and divided by the simulated slope. At tt the pnp devices give 357 uV and the poly
+resistor bodies 31 uV of the amplifier's in-band output noise.
 
-The mismatch rows ran eight fixed-seed samples of the linearity bench at tt: the lowest
-output ranged from 0.286 to 0.378 V (sigma 37 mV) and the highest from 1.352 to 1.462 V,
-inside the ADC window in every sample. The sigma is about 1 mV referred to the PTAT
-difference, against the 0.55 mV of the plan's offset budget, so the trim range of -10.4 to
-+9.1 C covers only about 1.8 sigma.
+Mismatch
+--------
 
-The reading error of the channel bench at 125 C is mostly the filter's DC gain as ngspice
-computes it at the default tolerance, which the channel bench keeps for run time. The
-linearity bench takes the filter's transfer at a tolerance of 3e-4 for that reason (see the
-design failure notes).
+``make mismatch`` ran the linearity bench at tt with 32 fixed-seed mismatch samples (seeds 1
+to 32, extracted core, other blocks schematic). Sample 27 failed, because its filter deck's
+operating point logged a failed source stepping, which the log check refuses. Over the other
+31 samples the lowest output has a mean of 0.3241 V and a sigma of 20.9 mV, so its 3-sigma
+ends are 0.261 and 0.387 V. The highest output has a mean of 1.4045 V and a sigma of
+20.6 mV, with 3-sigma ends of 1.343 and 1.466 V. Both lie inside the 0.25 to 1.55 V window.
+The sigma of the lowest output is 0.58 mV (3.2 C) referred to the PTAT difference, and
+200 operating points of the front end (``make offset``) give 0.65 mV. Both are above the
+plan's 0.55 mV, so the code range of -10.4 to +9.1 C does not yet cover 3 sigma on the high
+side. The offset page gives the samples and the breakdown by block.
 
-The plot below (doc/transfer_tt.png, generated by doc/plot_transfer.py from the linearity
-run at tt) shows the output over temperature and its deviation from the best-fit line.
+Transfer
+--------
+
+The plot below (generated by doc/plot_transfer.py from the linearity run at tt of the
+sign-off run above) shows the output over temperature and its deviation from the best-fit
+line.
 
 .. image:: transfer_tt.png
+
+Sensor core layout
+------------------
+
+The core measures 175.7 um by 69.1 um (12139 um2). Its mirror halves and cascode halves sit
+in two rows in common centroid with dummies at the row ends, the 3x3 pnp array below them
+with the unit in the centre. The plot is generated by doc/plot_layout.py from the GDS that
+``make layout`` writes.
+
+.. image:: sensor_core_layout.png
 
 Not yet built
 -------------
 
-The control logic (RST_N, LOAD, READY), the real-number model, the trim procedure, the sensor
-core's layout and the planted faults are not built. signoff/pending lists them.
+The control logic (RST_N, LOAD, READY), the real-number model, the trim procedure, their
+planted faults and the process-corner monitor are not built. signoff/pending lists them.

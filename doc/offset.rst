@@ -89,33 +89,31 @@ what is left of the total. The total gain is taken from the nominal run at 26 an
      - now (mV)
    * - sensor core (mirror and pnp)
      - 0.26
-     - 0.26
+     - 0.13
    * - A1
      - 0.33
-     - 0.26
+     - 0.27
    * - A2
      - 0.40
      - 0.26
    * - A3
      - 0.56
-     - 0.38
+     - 0.43
    * - VOFF follower
      - 0.22
-     - 0.18
+     - 0.15
    * - resistor networks
      - 0.54
-     - 0.13
+     - 0.14
    * - total
      - 0.95
-     - 0.59
-   * - total without the core
-     - 0.91
-     - 0.53
+     - 0.65
 
 The first channel's column is from 40 samples, the new one from 200 samples (seeds 1 to
-200), both on the schematic. The sigma of a 200-sample estimate is within about 5 % of the
-true value. The core's share is left as it is here, since the core mirror is being
-resized separately. With the core at 0.12 mV the total comes to about 0.54 mV.
+200) of the present netlist, both on the schematic. The sigma of a 200-sample estimate is
+within about 5 % of the true value. The total is above the plan's 0.55 mV. A3 is now the
+largest share, and its load mirror cannot grow without the filter op-amps, which share the
+cell, losing phase margin.
 
 Mismatch run
 ------------
@@ -126,9 +124,11 @@ benches/blocks/mismatch_table.py. The input-referred offset is the sigma of the 
 output divided by the total gain, and in degrees the sigma of the lowest output divided by
 6.55 mV/C.
 
-The run below is ``make mismatch`` on the schematic (linearity bench, tt, 32 samples, seeds
-1 to 32), with the core mirror still at its first size. The nominal run of the same command
-gave 0.3322 V and 1.4136 V, 1.0814 V of span and 0.210 C of nonlinearity.
+The run below is ``make mismatch`` on the present netlist (linearity bench, tt, 32 samples,
+seeds 1 to 32, extracted sensor core, other blocks schematic). Sample 27 gave no figure: its
+filter deck logged 'source stepping failed', which the bench's log check refuses, so the
+statistics are over 31 samples. The nominal run of the same command gave 0.3297 V and
+1.4113 V, 1.0816 V of span and 0.136 C of nonlinearity.
 
 .. list-table::
    :header-rows: 1
@@ -140,65 +140,59 @@ gave 0.3322 V and 1.4136 V, 1.0814 V of span and 0.210 C of nonlinearity.
      - mean - 3 sigma (V)
      - mean + 3 sigma (V)
    * - lowest output
-     - 0.3274
-     - 19.4
-     - 0.2691
-     - 0.3856
+     - 0.3241
+     - 20.9
+     - 0.2613
+     - 0.3868
    * - highest output
-     - 1.4082
-     - 21.2
-     - 1.3446
-     - 1.4718
+     - 1.4045
+     - 20.6
+     - 1.3428
+     - 1.4663
 
 Both three-sigma ends lie inside the 0.25 to 1.55 V window. The extreme samples are
-0.2889 V (seed 9) and 1.4608 V (seed 27). The sigma of the lowest output gives an
-input-referred offset of 0.54 mV, or 2.97 C, against 0.92 mV (5.1 C) in the first channel.
-It agrees with the operating-point breakdown above (0.59 mV over 200 samples), since a
-32-sample sigma is only known within about 13 %. The code range of -10.4 to +9.1 C now
-covers about 3 sigma of the offset, and the code step is kept at 8.5 mV.
-
-The typical corner stays on the nominal line without a new trim of the VOFF string. The
-nominal output at 27 C moved by -0.33 mV (0.05 C) in the offset breakdown's nominal run,
-and the lowest and highest outputs above are within 2.6 mV of 0.330 V and 1.411 V, as in
-the first channel (0.3326 V and 1.4155 V). The nonlinearity at tt rose from 0.167 C to
-0.210 C. Its cause has not been traced yet.
+0.2764 V (seed 29) and 1.4426 V (seed 12). The sigma of the lowest output gives an
+input-referred offset of 0.58 mV, or 3.2 C, against 0.92 mV (5.1 C) in the first channel,
+and the operating-point breakdown gives 0.65 mV over 200 samples. Both miss the plan's
+0.55 mV, so the code range of -10.4 to +9.1 C covers about 3 sigma on the low side but not
+on the high side. The largest nonlinearity of a sample is 0.274 C (seed 26).
 
 .. csv-table:: Lowest and highest output per sample (V)
    :header: sample, lowest, highest
    :widths: 10, 15, 15
 
-   1, 0.3073, 1.3845
-   2, 0.3384, 1.4187
-   3, 0.3403, 1.4158
-   4, 0.3517, 1.4343
-   5, 0.3300, 1.4162
-   6, 0.3081, 1.3714
-   7, 0.3539, 1.4331
-   8, 0.3429, 1.4175
-   9, 0.2889, 1.3851
-   10, 0.3252, 1.3909
-   11, 0.3206, 1.3985
-   12, 0.3258, 1.4056
-   13, 0.3260, 1.4129
-   14, 0.3091, 1.3815
-   15, 0.3198, 1.4034
-   16, 0.3330, 1.4126
-   17, 0.3433, 1.4225
-   18, 0.2967, 1.3923
-   19, 0.3369, 1.4234
-   20, 0.3676, 1.4541
-   21, 0.3293, 1.4164
-   22, 0.3042, 1.3732
-   23, 0.3070, 1.3850
-   24, 0.3108, 1.4019
-   25, 0.3190, 1.4030
-   26, 0.3304, 1.4090
-   27, 0.3716, 1.4608
-   28, 0.3151, 1.3917
-   29, 0.3149, 1.4008
-   30, 0.3211, 1.4008
-   31, 0.3507, 1.4376
-   32, 0.3355, 1.4081
+   1, 0.3370, 1.4173
+   2, 0.2815, 1.3706
+   3, 0.3066, 1.3857
+   4, 0.3414, 1.4160
+   5, 0.3010, 1.3780
+   6, 0.3327, 1.4111
+   7, 0.3117, 1.3890
+   8, 0.3260, 1.3975
+   9, 0.3645, 1.4333
+   10, 0.3096, 1.3921
+   11, 0.3035, 1.3786
+   12, 0.3543, 1.4426
+   13, 0.3254, 1.3870
+   14, 0.3437, 1.4271
+   15, 0.3139, 1.4017
+   16, 0.3430, 1.4217
+   17, 0.3283, 1.3988
+   18, 0.3282, 1.4060
+   19, 0.3233, 1.4074
+   20, 0.3337, 1.4118
+   21, 0.3037, 1.3922
+   22, 0.3576, 1.4398
+   23, 0.3280, 1.4096
+   24, 0.3234, 1.4077
+   25, 0.3202, 1.4006
+   26, 0.3519, 1.4367
+   27, no figure, no figure
+   28, 0.3252, 1.4097
+   29, 0.2764, 1.3573
+   30, 0.3171, 1.4013
+   31, 0.3376, 1.4261
+   32, 0.2963, 1.3865
 
 Headroom
 --------
@@ -210,8 +204,8 @@ and of the core. Because the corners' temperatures reach both ends of the range,
 amplifier output stands at 0.33 V in the cold runs and at 1.41 V in the hot ones. The lower
 device of each stacked input device of opamp_n (xm1s, xm2s) is left out, since it runs in
 triode by design as part of one long device. The script exits with an error when any
-device is within 50 mV of its vdsat, which it does today because of the core devices in the
-last column.
+device is within 50 mV of its vdsat. The table is from ``make headroom`` on the present
+netlist (schematic).
 
 .. list-table::
    :header-rows: 1
@@ -232,30 +226,28 @@ last column.
    * - ff_hot (ff, 125 C, 1.98 V, low passives)
      - A2 xm3c
      - 53
-     - xmr_a/b 8, xm1 and xm8 halves 16
+     - none
    * - ss, -40 C, 1.62 V, low passives
      - A1 xm3
      - 54
-     - xmr, xm1 and xm8 halves 49
+     - none
    * - ff, 125 C, 1.62 V, high passives
      - A2 xm3c
      - 58
-     - xmrc -3
+     - none
    * - ff, 125 C, 1.62 V, low passives
      - A3 xm4c
      - 57
-     - xmr_a/b 8, xm1 and xm8 halves 14
+     - none
    * - ss, 125 C, 1.62 V, high passives
      - A1 xm3
      - 64
      - none
 
 Every op-amp device keeps at least 53 mV at every corner and crossing. The bias copies
-(xmb_a, xmb_b) keep at least 105 mV, against 12.6 to 14.2 mV in the first channel, because
-their cascode xmbc is w 32, l 2 (w/l 16) instead of a copy of the core's w/l 4 cascode. Its
-lower source-gate voltage lifts nb1, while the mirror halves stay the same as the core's.
-The core's own mirror is still short of 50 mV at fast and hot with low passives and at ss,
--40 C with low passives. Those devices belong to the sensor core.
+(xmb_a, xmb_b with xmbc_a, xmbc_b) are built of the core mirror's own halves (w 8, l 20 and
+w 12, l 1), so they carry the core's 2 uA at the core's margins, at least 72 mV on the
+halves over -40 to 125 C. The core's devices keep at least 70 mV (sensor core page).
 
 In opamp_n the margins of xm3 and xm3c trade against each other through xmpb. Their sum at
 ff, 125 C is set by the mirror's gate-source voltage less its vdsat, about 0.23 V at w/l
@@ -266,81 +258,13 @@ enough for the input range at ss, -40 C.
 Stability
 ---------
 
-The stability bench was run on the schematic after the changes. The tt and ss_cold runs
-passed. The ff_hot run and the crossing at ff, 125 C, 1.62 V with high passives failed on
-the simulator's "Dynamic gmin stepping failed" line (see the design failure notes), so
-those rows fail. Their margins in the table were read from the loop data that the same
-runs wrote, with the bench's own margin function, and are shown only as a guide. The last
-column is the tt run of the first channel, with the new resistors already in the amplifier.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 24 11 11 16 22 16
-
-   * - row (degrees)
-     - tt
-     - ss_cold
-     - ff_hot (failed run)
-     - ff, 125 C, 1.62 V, high passives (failed run)
-     - first channel, tt
-   * - pm_ina1
-     - 72.3
-     - 74.3
-     - 67.2
-     - 70.6
-     - 72.95
-   * - pm_ina2
-     - 75.0
-     - 75.5
-     - 75.9
-     - 75.5
-     - 75.71
-   * - pm_ina3_phase1
-     - 84.5
-     - 84.1
-     - 84.9
-     - 84.6
-     - 86.50
-   * - pm_ina3_phase2
-     - 84.4
-     - 84.1
-     - 84.8
-     - 84.5
-     - 86.41
-   * - pm_voff_buffer
-     - 75.2
-     - 86.8
-     - 62.5
-     - 76.1
-     - 78.60
-   * - pm_filter1_phase1
-     - 72.6
-     - 78.9
-     - 62.7
-     - 77.1
-     - 76.69
-   * - pm_filter1_phase2
-     - 73.8
-     - 78.2
-     - 63.6
-     - 78.2
-     - 78.05
-   * - pm_filter2_phase1
-     - 65.3
-     - 70.5
-     - 56.3
-     - 70.8
-     - 69.08
-   * - pm_filter2_phase2
-     - 67.0
-     - 73.2
-     - 57.8
-     - 72.3
-     - 70.69
-
-Every margin is above 55 degrees and all but the filter's B op-amp at ff_hot are above 60
-degrees. B keeps 56.3 degrees there, against 60.0 with the first mirror (ff_hot run of the
-first channel, which passed). The offset it buys is described above.
+The stability bench passes at every corner and crossing with no failure line in its log.
+The lowest margin is that of filter op-amp B in phase 1: 66.2 degrees at tt, 72.5 at
+ss_cold and 56.8 at ff_hot (``signoff run signoff/pitmon.toml``, extracted core, other
+blocks schematic), and 56.5 at ff, 125 C, 1.62 V with low passives (crossing record). Every
+other loop is above 60 degrees at every corner. Filter op-amp B stays under 60 degrees at
+the fast, hot corners, because a larger Miller capacitor or a faster second stage would cost
+settling time within the phase or supply current, and was not taken.
 
 Planted fault
 -------------

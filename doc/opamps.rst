@@ -5,11 +5,9 @@ pitmon uses two op-amp cells, both two-stage Miller amplifiers in hand-written S
 opamp_n has a native NMOS input pair and serves as A1 and A2, whose inputs sit on the pnp
 emitters. opamp_p has a pfet_01v8_lvt input pair and serves as A3, the VOFF follower and
 the two filter integrators, whose inputs stay at 0.63 V or below. Both cells copy the 2 uA
-unit of the sensor core from VBP and VBC with the same mirror halves as the core (two
-pfet_01v8_lvt w 4, l 8 in parallel) and build their own bias from that copy. The copy's
-cascode xmbc is w 32, l 2, four times as wide as the core's, so that its lower source-gate
-voltage leaves the halves at least 105 mV above vdsat at every corner, including those
-where the core's own mirror is tighter.
+unit of the sensor core from VBP and VBC with the core's own halves (two pfet_01v8_lvt
+w 8, l 20 in parallel and two w 12, l 1 cascode halves) and build their own bias from that
+copy, so the copy carries 2 uA at the core's margins.
 
 Both cells have the same ports.
 
@@ -62,9 +60,9 @@ saturation up to 0.82 V at ss, -40 C.
      - w/l (um)
      - current
      - function
-   * - xmb_a, xmb_b, xmbc
+   * - xmb_a, xmb_b, xmbc_a, xmbc_b
      - pfet_01v8_lvt
-     - 4/8 twice, 32/2
+     - 8/20 twice, 12/1 twice
      - 2 uA
      - copy of the core unit
    * - xmbn
@@ -147,9 +145,9 @@ load runs in weak inversion at l 8 to hold its output resistance near the top ra
      - w/l (um)
      - current
      - function
-   * - xmb_a, xmb_b, xmbc
+   * - xmb_a, xmb_b, xmbc_a, xmbc_b
      - pfet_01v8_lvt
-     - 4/8 twice, 32/2
+     - 8/20 twice, 12/1 twice
      - 2 uA
      - copy of the core unit
    * - xmbn1, xmbn2

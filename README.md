@@ -33,54 +33,73 @@ and every bench that reports degrees reads OUT through it.
 
 ## Results
 
-Figures from the schematic (every block transistors, estimated wire loads), each from one
-`signoff sim` run of the named bench at the typical corner (tt, 1.8 V, 27 C unless a
-temperature is given). doc/datasheet.rst gives the same figures at the ss_cold and ff_hot
-corners. CI runs every bench at every corner on each landing, and signoff/pending lists
-every row that is not met yet.
+Figures from one `signoff run signoff/pitmon.toml` at the typical corner (tt, 1.8 V, 27 C
+unless a temperature is given), with the sensor core as its extracted layout and every other
+block as its schematic (transistors, estimated wire loads). doc/datasheet.rst gives the same
+figures at the ss_cold and ff_hot corners. CI runs every bench at every corner on each
+landing, and signoff/pending lists every row and part that is not met or not built yet.
 
 | row | bench | limit | tt figure |
 |---|---|---|---|
-| nonlinearity | linearity | at most 0.75 C | 0.167 C |
-| output_low | linearity | at least 0.25 V | 0.3326 V |
-| output_high | linearity | at most 1.55 V | 1.4155 V |
-| output_span | linearity | at least 1.0 V | 1.0829 V |
-| ina_nonlinearity | ina | at most 0.1 % | 0.00023 % |
-| noise (estimate) | noise | at most 0.1 C rms | 0.062 C rms |
-| supply_ripple | ripple | at most 0.25 C | 0.175 C |
-| pm_* (nine loops) | stability | at least 55 deg | 69.1 deg (filter op-amp B, phase 1) |
-| supply_current | power | at most 350 uA | 226.4 uA |
-| reading_typical | channel at -40, 27, 125 C | at most 2.0 C | 0.07, 0.00, 1.06 C |
-| core_nonlinearity (sensor_core) | core | at most 0.4 C | 0.158 C |
+| nonlinearity | linearity | at most 0.75 C | 0.136 C |
+| output_low | linearity | at least 0.25 V | 0.3297 V |
+| output_high | linearity | at most 1.55 V | 1.4113 V |
+| output_span | linearity | at least 1.0 V | 1.0816 V |
+| ina_nonlinearity | ina | at most 0.1 % | 0.00025 % |
+| noise (estimate) | noise | at most 0.1 C rms | 0.061 C rms |
+| supply_ripple | ripple | at most 0.25 C | 0.052 C |
+| pm_* (nine loops) | stability | at least 55 deg | 66.2 deg (filter op-amp B, phase 1) |
+| supply_current | power | at most 350 uA | 233.7 uA |
+| reading_typical | channel at -40, 27, 125 C | at most 2.0 C | 0.04, 0.13, 0.05 |
+| core_nonlinearity (sensor_core, extracted) | core | at most 0.4 C | 0.159 C |
 
 The noise figure is an estimate: ngspice has no periodic noise analysis, so it adds a
-`.noise` run of the continuous-time path to the filter's sampled kT/C and the amplifier
-noise folded by the sampler, both by formula.
+`.noise` run of the continuous-time path to the filter's sampled kT/C, the amplifier noise
+folded by the sampler and the filter op-amps' own noise, by formula.
 
 ## Set-up
 
-The project needs ngspice 45, the SKY130 kit under `$PDK_ROOT` (sky130A), GNU make, Python 3
-with NumPy and pytest, and `signoff`, the sign-off tool installed on the machine. Only a
-last line of `SIGNOFF PASS` from `signoff run` is a sign-off. `SIGNOFF OPEN` means that every
-failing item is listed in signoff/pending.
+The project needs ngspice 45, the SKY130 kit under `$PDK_ROOT` (sky130A), Magic, netgen and
+KLayout for the drawn core, GNU make, Python 3 with NumPy and pytest, and `signoff`, the
+sign-off tool installed on the machine. Only a last line of `SIGNOFF PASS` from
+`signoff run` is a sign-off. `SIGNOFF OPEN` means that every failing item is listed in
+signoff/pending.
 
-    make channel      # the whole channel, clocked, at tt (about 7 minutes at each temperature)
-    make test         # pytest, signoff run on every configuration in signoff/, then signoff/pending
+    make channel      # the whole channel, clocked, at tt (-40, 27 and 125 C side by side, about 10 CPU minutes each)
+    make test         # pytest, the core's layout, signoff run on every configuration in signoff/, then signoff/pending
 
-`make opamps`, `make clocks` and `make filter` run the block decks in benches/blocks at the
-crossings of process, temperature and supply recorded in doc/opamps.rst and doc/filter.rst.
+Runs outside CI, whose results are recorded in doc/:
+
+| target | what it runs | record |
+|---|---|---|
+| `make layout`, `make layout-png` | the sensor core's Magic script into build/layout, and its plot | doc/sensor_core.rst |
+| `make mismatch` | the linearity bench at tt with 32 mismatch samples | doc/offset.rst |
+| `make offset` | 200 mismatch operating points of the front end, offset by block | doc/offset.rst |
+| `make headroom` | vds less vdsat of every device that must be saturated, at the corners and crossings | doc/crossings.rst |
+| `make crossings` | each block's shortest bench at the four crossings of signoff/crossings | doc/crossings.rst |
+| `make ramp` | the channel through a 1 ms supply ramp | doc/clocked.rst |
+| `make opamps`, `make clocks`, `make filter`, `make codes` | block decks in benches/blocks | doc/opamps.rst, doc/filter.rst, doc/amplifier.rst |
 
 ## Layout of the project
 
 | path | content |
 |---|---|
 | circuits/ | one block a file: sensor_core, opamp_n, opamp_p, offset_dac, ina, filter, clock_gen, and the channel pitmon |
+| layout/ | sensor_core.tcl, the Magic script that draws the sensor core from the kit's device generators |
 | benches/ | ngspice decks and command benches of the signoff rows, their post scripts |
-| benches/blocks/ | block decks for the op-amp, clock and filter runs |
+| benches/blocks/ | block decks and scripts for the op-amp, clock, filter, offset and headroom runs |
 | model/fit.py | best-fit extractor: largest deviation from the least-squares line, in degrees |
-| signoff/ | configurations, the locked limits, pending |
-| tests/ | pytest cases; tests/cases holds inputs that the project writes |
-| doc/ | design review, block notes, design failures |
+| signoff/ | configurations, the locked limits, pending; signoff/crossings holds the crossing corners, outside CI |
+| tests/ | pytest cases; tests/cases holds inputs that the project writes, tests/faults the planted faults |
+| doc/ | datasheet, design review, block pages, crossing and clocked-bench records, design failures |
+
+| view | file |
+|---|---|
+| schematic | circuits/*.spice |
+| layout script (sensor core) | layout/sensor_core.tcl |
+| model | not built yet (the best-fit extractor is model/fit.py) |
+| logic | not built yet |
+| benches | benches/*.sp, benches/linearity.py, benches/stability.py |
 
 ## Departures from the block table
 
@@ -88,4 +107,5 @@ crossings of process, temperature and supply recorded in doc/opamps.rst and doc/
 |---|---|---|---|
 | opamp_n input pair | nfet_03v3_nvt | nfet_05v0_nvt | the kit's combined ngspice models have no card for nfet_03v3_nvt (its model ntvnative_model is not found) |
 | ina offset pair R3 | OUT = VOCM + G2 (VA - VB) - (R2/R3)(VOCM - VOFF) | R3 from VOFF on the inverting side, its match to VSS on the non-inverting side, so OUT = VOCM + G2 (VA - VB) - (R2/R3) VOFF | no divider node carries signal current through R3 |
-| channel runs | d_cosim with the control logic | no logic yet | the control logic (RST_N, LOAD, READY) is not built; the channel bench averages the last 20 periods of a 3 ms run |
+| opamp_p ports | VDD VSS VBP VBC INP INN OUT | two more, TAIL (the input pair's common source) and WELL (the pair's well) | the filter ties the well to the tail so that VDD ripple stays off its virtual grounds; A3 and the VOFF follower tie it to VDD, since their inputs sit near 0.3 V |
+| channel runs | d_cosim with the control logic | no logic yet | the control logic (RST_N, LOAD, READY) is not built; the channel bench averages the ADC samples (100 ns before the end of phase 2) of the last 20 periods of a 3 ms run |

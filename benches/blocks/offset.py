@@ -8,7 +8,7 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from models import header
+from models import front_end, header
 
 ROOT = Path(__file__).resolve().parents[2]
 
@@ -23,24 +23,9 @@ FIGURES = ["out", "ptat", "a1", "a2", "a3", "buffer"]
 
 
 def deck(sample, temp):
-    circuits = "\n".join(f".include {ROOT}/circuits/{name}.spice"
-                         for name in ["sensor_core", "opamp_n", "opamp_p", "offset_dac", "ina"])
     return f"""* pitmon offset by block
 {header("tt", temp, 1.8, seed=sample or None)}
-{circuits}
-vdd VDD 0 {{vdd}}
-iref IREF 0 2u
-rref IREF 0 50meg
-vref vref_source 0 0.9
-rvref vref_source VREF 100
-vcode3 code3_source 0 {{vdd}}
-rcode3 code3_source CODE3 1k
-rcode2 CODE2 0 1k
-rcode1 CODE1 0 1k
-rcode0 CODE0 0 1k
-xcore VDD 0 IREF E1 E8 VBP VBC sensor_core
-xdac VDD 0 VBP VBC VREF CODE0 CODE1 CODE2 CODE3 VOCM VAG VOFF offset_dac
-xina VDD 0 VBP VBC E1 E8 VOCM VOFF INA_OUT ina
+{front_end(ROOT)}
 .control
 op
 let out = v(ina_out)

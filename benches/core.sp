@@ -12,6 +12,10 @@ xcore VDD 0 IREF E1 E8 VBP VBC sensor_core
 cload1 E1 0 4p
 cload8 E8 0 4p
 
+* design levels of the bias pair, one lvt pfet vsg and the drop across ra below vdd. Without
+* them newton from the default start swings vbp above vdd and back at some temperatures.
+.nodeset v(VBP)={vdd-0.81} v(VBC)={vdd-0.925}
+
 .dc temp -40 125 1
 
 .control

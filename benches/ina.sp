@@ -1,13 +1,13 @@
 pitmon instrumentation amplifier linearity
 .include circuits/ina.spice
 
-* bench sources
-vdd VDD 0 {vdd}
-iref IREF 0 2u
+* bench sources, ramped from zero for the power-up run
+vdd VDD 0 dc {vdd} pwl(0 0 20u {vdd})
+biref IREF 0 i=2u*min(v(VDD)/{vdd}, 1)*(1 - exp(-max(v(IREF), 0)/25m))
 rref IREF 0 50meg
-vref vref_source 0 0.9
+vref vref_source 0 dc 0.9 pwl(0 0 20u 0.9)
 rvref vref_source VREF 100
-vcode3 code3_source 0 {vdd}
+vcode3 code3_source 0 dc {vdd} pwl(0 0 20u {vdd})
 rcode3 code3_source CODE3 1k
 rcode2 CODE2 0 1k
 rcode1 CODE1 0 1k
@@ -31,7 +31,52 @@ xina VDD 0 VBP VBC E1 E8 VOCM VOFF INA_OUT ina
 * filter input sampling capacitor and wire
 cload INA_OUT 0 1.1p
 
+* start of the operating point, from the power-up run
+.param seed_vbp=0 seed_vbc=0 seed_vocm=0 seed_voff=0 seed_va=0 seed_vb=0 seed_out=0
+.param seed_a1_nd=0 seed_a1_o1=0 seed_a2_nd=0 seed_a2_o1=0 seed_a3_nd=0 seed_a3_o1=0 seed_buffer_nd=0 seed_buffer_o1=0
+.nodeset v(VBP)={seed_vbp} v(VBC)={seed_vbc} v(VOCM)={seed_vocm} v(VOFF)={seed_voff}
+.nodeset v(xina.va)={seed_va} v(xina.vb)={seed_vb} v(INA_OUT)={seed_out}
+.nodeset v(xina.xa1.nd)={seed_a1_nd} v(xina.xa1.o1)={seed_a1_o1} v(xina.xa2.nd)={seed_a2_nd} v(xina.xa2.o1)={seed_a2_o1}
+.nodeset v(xina.xa3.nd)={seed_a3_nd} v(xina.xa3.o1)={seed_a3_o1} v(xdac.xbuf.nd)={seed_buffer_nd} v(xdac.xbuf.o1)={seed_buffer_o1}
+
 .control
+* power-up, since newton from the default start cycles in the op-amps' first stages
+save v(vbp) v(vbc) v(vocm) v(voff) v(xina.va) v(xina.vb) v(ina_out) v(xina.xa1.nd) v(xina.xa1.o1) v(xina.xa2.nd) v(xina.xa2.o1) v(xina.xa3.nd) v(xina.xa3.o1) v(xdac.xbuf.nd) v(xdac.xbuf.o1)
+tran 1u 300u uic
+let seed_vbp_v = v(vbp)[length(v(vbp)) - 1]
+let seed_vbc_v = v(vbc)[length(v(vbc)) - 1]
+let seed_vocm_v = v(vocm)[length(v(vocm)) - 1]
+let seed_voff_v = v(voff)[length(v(voff)) - 1]
+let seed_va_v = v(xina.va)[length(v(xina.va)) - 1]
+let seed_vb_v = v(xina.vb)[length(v(xina.vb)) - 1]
+let seed_out_v = v(ina_out)[length(v(ina_out)) - 1]
+let seed_a1_nd_v = v(xina.xa1.nd)[length(v(xina.xa1.nd)) - 1]
+let seed_a1_o1_v = v(xina.xa1.o1)[length(v(xina.xa1.o1)) - 1]
+let seed_a2_nd_v = v(xina.xa2.nd)[length(v(xina.xa2.nd)) - 1]
+let seed_a2_o1_v = v(xina.xa2.o1)[length(v(xina.xa2.o1)) - 1]
+let seed_a3_nd_v = v(xina.xa3.nd)[length(v(xina.xa3.nd)) - 1]
+let seed_a3_o1_v = v(xina.xa3.o1)[length(v(xina.xa3.o1)) - 1]
+let seed_buffer_nd_v = v(xdac.xbuf.nd)[length(v(xdac.xbuf.nd)) - 1]
+let seed_buffer_o1_v = v(xdac.xbuf.o1)[length(v(xdac.xbuf.o1)) - 1]
+alterparam seed_vbp = $&seed_vbp_v
+alterparam seed_vbc = $&seed_vbc_v
+alterparam seed_vocm = $&seed_vocm_v
+alterparam seed_voff = $&seed_voff_v
+alterparam seed_va = $&seed_va_v
+alterparam seed_vb = $&seed_vb_v
+alterparam seed_out = $&seed_out_v
+alterparam seed_a1_nd = $&seed_a1_nd_v
+alterparam seed_a1_o1 = $&seed_a1_o1_v
+alterparam seed_a2_nd = $&seed_a2_nd_v
+alterparam seed_a2_o1 = $&seed_a2_o1_v
+alterparam seed_a3_nd = $&seed_a3_nd_v
+alterparam seed_a3_o1 = $&seed_a3_o1_v
+alterparam seed_buffer_nd = $&seed_buffer_nd_v
+alterparam seed_buffer_o1 = $&seed_buffer_o1_v
+reset
+
+* the output moves by less than reltol 1e-3 resolves from one point to the next
+option reltol=1e-8 vntol=1e-10 abstol=1e-15
 save v(ina_out)
 dc vdif 0.0422 0.0724 0.0002
 wrdata ina_dc.dat v(ina_out)

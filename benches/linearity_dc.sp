@@ -1,12 +1,12 @@
 pitmon linearity, sensor core and amplifier
 
-* bench sources
-vdd VDD 0 {vdd}
-iref IREF 0 2u
+* bench sources, ramped from zero for the power-up run
+vdd VDD 0 dc {vdd} pwl(0 0 20u {vdd})
+biref IREF 0 i=2u*min(v(VDD)/{vdd}, 1)*(1 - exp(-max(v(IREF), 0)/25m))
 rref IREF 0 50meg
-vref vref_source 0 0.9
+vref vref_source 0 dc 0.9 pwl(0 0 20u 0.9)
 rvref vref_source VREF 100
-vcode3 code3_source 0 {vdd}
+vcode3 code3_source 0 dc {vdd} pwl(0 0 20u {vdd})
 rcode3 code3_source CODE3 1k
 rcode2 CODE2 0 1k
 rcode1 CODE1 0 1k
@@ -20,9 +20,95 @@ cw_e1 E1 0 30f
 cw_e8 E8 0 30f
 cw_ina INA_OUT 0 60f
 
+* start of each operating point, from the power-up run or the sweep before
+.param seed_vbp=0 seed_vbc=0 seed_vocm=0 seed_voff=0 seed_va=0 seed_vb=0 seed_out=0 seed_a1_nd=0 seed_a1_o1=0 seed_a2_nd=0 seed_a2_o1=0 seed_a3_nd=0 seed_a3_o1=0 seed_buffer_nd=0 seed_buffer_o1=0
+.nodeset v(vbp)={seed_vbp} v(vbc)={seed_vbc} v(vocm)={seed_vocm} v(voff)={seed_voff}
+.nodeset v(xina.va)={seed_va} v(xina.vb)={seed_vb} v(ina_out)={seed_out} v(xina.xa1.nd)={seed_a1_nd}
+.nodeset v(xina.xa1.o1)={seed_a1_o1} v(xina.xa2.nd)={seed_a2_nd} v(xina.xa2.o1)={seed_a2_o1} v(xina.xa3.nd)={seed_a3_nd}
+.nodeset v(xina.xa3.o1)={seed_a3_o1} v(xdac.xbuf.nd)={seed_buffer_nd} v(xdac.xbuf.o1)={seed_buffer_o1}
+
 .control
-save v(ina_out)
-dc temp -40 125 1
-wrdata linearity_dc.dat v(ina_out)
+* power-up at -40 C, since newton from the default start cycles in the op-amps' first stages
+option temp=-40
+save v(vbp) v(vbc) v(vocm) v(voff) v(xina.va) v(xina.vb) v(ina_out) v(xina.xa1.nd) v(xina.xa1.o1) v(xina.xa2.nd) v(xina.xa2.o1) v(xina.xa3.nd) v(xina.xa3.o1) v(xdac.xbuf.nd) v(xdac.xbuf.o1)
+tran 1u 300u uic
+let seed_vbp_v = v(vbp)[length(v(vbp)) - 1]
+let seed_vbc_v = v(vbc)[length(v(vbc)) - 1]
+let seed_vocm_v = v(vocm)[length(v(vocm)) - 1]
+let seed_voff_v = v(voff)[length(v(voff)) - 1]
+let seed_va_v = v(xina.va)[length(v(xina.va)) - 1]
+let seed_vb_v = v(xina.vb)[length(v(xina.vb)) - 1]
+let seed_out_v = v(ina_out)[length(v(ina_out)) - 1]
+let seed_a1_nd_v = v(xina.xa1.nd)[length(v(xina.xa1.nd)) - 1]
+let seed_a1_o1_v = v(xina.xa1.o1)[length(v(xina.xa1.o1)) - 1]
+let seed_a2_nd_v = v(xina.xa2.nd)[length(v(xina.xa2.nd)) - 1]
+let seed_a2_o1_v = v(xina.xa2.o1)[length(v(xina.xa2.o1)) - 1]
+let seed_a3_nd_v = v(xina.xa3.nd)[length(v(xina.xa3.nd)) - 1]
+let seed_a3_o1_v = v(xina.xa3.o1)[length(v(xina.xa3.o1)) - 1]
+let seed_buffer_nd_v = v(xdac.xbuf.nd)[length(v(xdac.xbuf.nd)) - 1]
+let seed_buffer_o1_v = v(xdac.xbuf.o1)[length(v(xdac.xbuf.o1)) - 1]
+alterparam seed_vbp = $&seed_vbp_v
+alterparam seed_vbc = $&seed_vbc_v
+alterparam seed_vocm = $&seed_vocm_v
+alterparam seed_voff = $&seed_voff_v
+alterparam seed_va = $&seed_va_v
+alterparam seed_vb = $&seed_vb_v
+alterparam seed_out = $&seed_out_v
+alterparam seed_a1_nd = $&seed_a1_nd_v
+alterparam seed_a1_o1 = $&seed_a1_o1_v
+alterparam seed_a2_nd = $&seed_a2_nd_v
+alterparam seed_a2_o1 = $&seed_a2_o1_v
+alterparam seed_a3_nd = $&seed_a3_nd_v
+alterparam seed_a3_o1 = $&seed_a3_o1_v
+alterparam seed_buffer_nd = $&seed_buffer_nd_v
+alterparam seed_buffer_o1 = $&seed_buffer_o1_v
+
+* a temperature sweep solves every point afresh from the nodesets, so it runs in 10 C
+* pieces, each started from the last point of the one before
+set appendwrite
+setplot const
+let piece_start = -40
+while piece_start le 125
+  setplot const
+  let piece_end = min(piece_start + 9, 125)
+  reset
+  * the output moves by less than reltol 1e-3 resolves from one point to the next
+  option reltol=1e-8 vntol=1e-10 abstol=1e-15
+  save v(vbp) v(vbc) v(vocm) v(voff) v(xina.va) v(xina.vb) v(ina_out) v(xina.xa1.nd) v(xina.xa1.o1) v(xina.xa2.nd) v(xina.xa2.o1) v(xina.xa3.nd) v(xina.xa3.o1) v(xdac.xbuf.nd) v(xdac.xbuf.o1)
+  dc temp $&piece_start $&piece_end 1
+  wrdata linearity_dc.dat v(ina_out)
+  let seed_vbp_v = v(vbp)[length(v(vbp)) - 1]
+  let seed_vbc_v = v(vbc)[length(v(vbc)) - 1]
+  let seed_vocm_v = v(vocm)[length(v(vocm)) - 1]
+  let seed_voff_v = v(voff)[length(v(voff)) - 1]
+  let seed_va_v = v(xina.va)[length(v(xina.va)) - 1]
+  let seed_vb_v = v(xina.vb)[length(v(xina.vb)) - 1]
+  let seed_out_v = v(ina_out)[length(v(ina_out)) - 1]
+  let seed_a1_nd_v = v(xina.xa1.nd)[length(v(xina.xa1.nd)) - 1]
+  let seed_a1_o1_v = v(xina.xa1.o1)[length(v(xina.xa1.o1)) - 1]
+  let seed_a2_nd_v = v(xina.xa2.nd)[length(v(xina.xa2.nd)) - 1]
+  let seed_a2_o1_v = v(xina.xa2.o1)[length(v(xina.xa2.o1)) - 1]
+  let seed_a3_nd_v = v(xina.xa3.nd)[length(v(xina.xa3.nd)) - 1]
+  let seed_a3_o1_v = v(xina.xa3.o1)[length(v(xina.xa3.o1)) - 1]
+  let seed_buffer_nd_v = v(xdac.xbuf.nd)[length(v(xdac.xbuf.nd)) - 1]
+  let seed_buffer_o1_v = v(xdac.xbuf.o1)[length(v(xdac.xbuf.o1)) - 1]
+  alterparam seed_vbp = $&seed_vbp_v
+  alterparam seed_vbc = $&seed_vbc_v
+  alterparam seed_vocm = $&seed_vocm_v
+  alterparam seed_voff = $&seed_voff_v
+  alterparam seed_va = $&seed_va_v
+  alterparam seed_vb = $&seed_vb_v
+  alterparam seed_out = $&seed_out_v
+  alterparam seed_a1_nd = $&seed_a1_nd_v
+  alterparam seed_a1_o1 = $&seed_a1_o1_v
+  alterparam seed_a2_nd = $&seed_a2_nd_v
+  alterparam seed_a2_o1 = $&seed_a2_o1_v
+  alterparam seed_a3_nd = $&seed_a3_nd_v
+  alterparam seed_a3_o1 = $&seed_a3_o1_v
+  alterparam seed_buffer_nd = $&seed_buffer_nd_v
+  alterparam seed_buffer_o1 = $&seed_buffer_o1_v
+  setplot const
+  let piece_start = piece_end + 1
+end
 .endc
 .end

@@ -1,13 +1,13 @@
 pitmon output noise estimate
 .include circuits/ina.spice
 
-* bench sources
-vdd VDD 0 {vdd}
-iref IREF 0 2u
+* bench sources, ramped from zero for the power-up runs
+vdd VDD 0 dc {vdd} pwl(0 0 20u {vdd})
+biref IREF 0 i=2u*min(v(VDD)/{vdd}, 1)*(1 - exp(-max(v(IREF), 0)/25m))
 rref IREF 0 50meg
-vref vref_source 0 dc 0.9 ac 0
+vref vref_source 0 dc 0.9 ac 0 pwl(0 0 20u 0.9)
 rvref vref_source VREF 100
-vcode3 code3_source 0 {vdd}
+vcode3 code3_source 0 dc {vdd} pwl(0 0 20u {vdd})
 rcode3 code3_source CODE3 1k
 rcode2 CODE2 0 1k
 rcode1 CODE1 0 1k
@@ -30,7 +30,53 @@ cfilter_amp FILTER_AMP 0 5.7p
 btemp die 0 v=temper
 rdie die 0 1meg
 
+* start of each operating point, from a power-up run at the same temperature
+.param seed_vbp=0 seed_vbc=0 seed_vocm=0 seed_voff=0 seed_va=0 seed_vb=0 seed_out=0 seed_a1_nd=0 seed_a1_o1=0 seed_a2_nd=0 seed_a2_o1=0 seed_a3_nd=0 seed_a3_o1=0 seed_buffer_nd=0 seed_buffer_o1=0 seed_filter_nd=0 seed_filter_o1=0
+.nodeset v(vbp)={seed_vbp} v(vbc)={seed_vbc} v(vocm)={seed_vocm} v(voff)={seed_voff}
+.nodeset v(xina.va)={seed_va} v(xina.vb)={seed_vb} v(ina_out)={seed_out} v(xina.xa1.nd)={seed_a1_nd}
+.nodeset v(xina.xa1.o1)={seed_a1_o1} v(xina.xa2.nd)={seed_a2_nd} v(xina.xa2.o1)={seed_a2_o1} v(xina.xa3.nd)={seed_a3_nd}
+.nodeset v(xina.xa3.o1)={seed_a3_o1} v(xdac.xbuf.nd)={seed_buffer_nd} v(xdac.xbuf.o1)={seed_buffer_o1} v(xfilter_amp.nd)={seed_filter_nd}
+.nodeset v(xfilter_amp.o1)={seed_filter_o1}
+
 .control
+* power-up, since newton from the default start cycles in the op-amps' first stages
+tran 1u 300u uic
+let seed_vbp_v = v(vbp)[length(v(vbp)) - 1]
+let seed_vbc_v = v(vbc)[length(v(vbc)) - 1]
+let seed_vocm_v = v(vocm)[length(v(vocm)) - 1]
+let seed_voff_v = v(voff)[length(v(voff)) - 1]
+let seed_va_v = v(xina.va)[length(v(xina.va)) - 1]
+let seed_vb_v = v(xina.vb)[length(v(xina.vb)) - 1]
+let seed_out_v = v(ina_out)[length(v(ina_out)) - 1]
+let seed_a1_nd_v = v(xina.xa1.nd)[length(v(xina.xa1.nd)) - 1]
+let seed_a1_o1_v = v(xina.xa1.o1)[length(v(xina.xa1.o1)) - 1]
+let seed_a2_nd_v = v(xina.xa2.nd)[length(v(xina.xa2.nd)) - 1]
+let seed_a2_o1_v = v(xina.xa2.o1)[length(v(xina.xa2.o1)) - 1]
+let seed_a3_nd_v = v(xina.xa3.nd)[length(v(xina.xa3.nd)) - 1]
+let seed_a3_o1_v = v(xina.xa3.o1)[length(v(xina.xa3.o1)) - 1]
+let seed_buffer_nd_v = v(xdac.xbuf.nd)[length(v(xdac.xbuf.nd)) - 1]
+let seed_buffer_o1_v = v(xdac.xbuf.o1)[length(v(xdac.xbuf.o1)) - 1]
+let seed_filter_nd_v = v(xfilter_amp.nd)[length(v(xfilter_amp.nd)) - 1]
+let seed_filter_o1_v = v(xfilter_amp.o1)[length(v(xfilter_amp.o1)) - 1]
+alterparam seed_vbp = $&seed_vbp_v
+alterparam seed_vbc = $&seed_vbc_v
+alterparam seed_vocm = $&seed_vocm_v
+alterparam seed_voff = $&seed_voff_v
+alterparam seed_va = $&seed_va_v
+alterparam seed_vb = $&seed_vb_v
+alterparam seed_out = $&seed_out_v
+alterparam seed_a1_nd = $&seed_a1_nd_v
+alterparam seed_a1_o1 = $&seed_a1_o1_v
+alterparam seed_a2_nd = $&seed_a2_nd_v
+alterparam seed_a2_o1 = $&seed_a2_o1_v
+alterparam seed_a3_nd = $&seed_a3_nd_v
+alterparam seed_a3_o1 = $&seed_a3_o1_v
+alterparam seed_buffer_nd = $&seed_buffer_nd_v
+alterparam seed_buffer_o1 = $&seed_buffer_o1_v
+alterparam seed_filter_nd = $&seed_filter_nd_v
+alterparam seed_filter_o1 = $&seed_filter_o1_v
+reset
+
 * the amplifier's own noise in the band; the summary lines list each device
 noise v(ina_out) vref dec 20 1 1k 61
 print all > noise_parts.txt
@@ -50,8 +96,90 @@ op
 let kelvin = v(die) + 273.15
 set kelvin = "$&kelvin"
 
-dc temp -40 125 165
-let slope = (v(ina_out)[1] - v(ina_out)[0])/165
+* amplifier output at both ends of the range, each from its own power-up
+option temp=-40
+tran 1u 300u uic
+let seed_vbp_v = v(vbp)[length(v(vbp)) - 1]
+let seed_vbc_v = v(vbc)[length(v(vbc)) - 1]
+let seed_vocm_v = v(vocm)[length(v(vocm)) - 1]
+let seed_voff_v = v(voff)[length(v(voff)) - 1]
+let seed_va_v = v(xina.va)[length(v(xina.va)) - 1]
+let seed_vb_v = v(xina.vb)[length(v(xina.vb)) - 1]
+let seed_out_v = v(ina_out)[length(v(ina_out)) - 1]
+let seed_a1_nd_v = v(xina.xa1.nd)[length(v(xina.xa1.nd)) - 1]
+let seed_a1_o1_v = v(xina.xa1.o1)[length(v(xina.xa1.o1)) - 1]
+let seed_a2_nd_v = v(xina.xa2.nd)[length(v(xina.xa2.nd)) - 1]
+let seed_a2_o1_v = v(xina.xa2.o1)[length(v(xina.xa2.o1)) - 1]
+let seed_a3_nd_v = v(xina.xa3.nd)[length(v(xina.xa3.nd)) - 1]
+let seed_a3_o1_v = v(xina.xa3.o1)[length(v(xina.xa3.o1)) - 1]
+let seed_buffer_nd_v = v(xdac.xbuf.nd)[length(v(xdac.xbuf.nd)) - 1]
+let seed_buffer_o1_v = v(xdac.xbuf.o1)[length(v(xdac.xbuf.o1)) - 1]
+let seed_filter_nd_v = v(xfilter_amp.nd)[length(v(xfilter_amp.nd)) - 1]
+let seed_filter_o1_v = v(xfilter_amp.o1)[length(v(xfilter_amp.o1)) - 1]
+alterparam seed_vbp = $&seed_vbp_v
+alterparam seed_vbc = $&seed_vbc_v
+alterparam seed_vocm = $&seed_vocm_v
+alterparam seed_voff = $&seed_voff_v
+alterparam seed_va = $&seed_va_v
+alterparam seed_vb = $&seed_vb_v
+alterparam seed_out = $&seed_out_v
+alterparam seed_a1_nd = $&seed_a1_nd_v
+alterparam seed_a1_o1 = $&seed_a1_o1_v
+alterparam seed_a2_nd = $&seed_a2_nd_v
+alterparam seed_a2_o1 = $&seed_a2_o1_v
+alterparam seed_a3_nd = $&seed_a3_nd_v
+alterparam seed_a3_o1 = $&seed_a3_o1_v
+alterparam seed_buffer_nd = $&seed_buffer_nd_v
+alterparam seed_buffer_o1 = $&seed_buffer_o1_v
+alterparam seed_filter_nd = $&seed_filter_nd_v
+alterparam seed_filter_o1 = $&seed_filter_o1_v
+reset
+option temp=-40
+option reltol=1e-8 vntol=1e-10 abstol=1e-15
+op
+let cold_v = v(ina_out)
+set cold_v = "$&cold_v"
+option temp=125
+tran 1u 300u uic
+let seed_vbp_v = v(vbp)[length(v(vbp)) - 1]
+let seed_vbc_v = v(vbc)[length(v(vbc)) - 1]
+let seed_vocm_v = v(vocm)[length(v(vocm)) - 1]
+let seed_voff_v = v(voff)[length(v(voff)) - 1]
+let seed_va_v = v(xina.va)[length(v(xina.va)) - 1]
+let seed_vb_v = v(xina.vb)[length(v(xina.vb)) - 1]
+let seed_out_v = v(ina_out)[length(v(ina_out)) - 1]
+let seed_a1_nd_v = v(xina.xa1.nd)[length(v(xina.xa1.nd)) - 1]
+let seed_a1_o1_v = v(xina.xa1.o1)[length(v(xina.xa1.o1)) - 1]
+let seed_a2_nd_v = v(xina.xa2.nd)[length(v(xina.xa2.nd)) - 1]
+let seed_a2_o1_v = v(xina.xa2.o1)[length(v(xina.xa2.o1)) - 1]
+let seed_a3_nd_v = v(xina.xa3.nd)[length(v(xina.xa3.nd)) - 1]
+let seed_a3_o1_v = v(xina.xa3.o1)[length(v(xina.xa3.o1)) - 1]
+let seed_buffer_nd_v = v(xdac.xbuf.nd)[length(v(xdac.xbuf.nd)) - 1]
+let seed_buffer_o1_v = v(xdac.xbuf.o1)[length(v(xdac.xbuf.o1)) - 1]
+let seed_filter_nd_v = v(xfilter_amp.nd)[length(v(xfilter_amp.nd)) - 1]
+let seed_filter_o1_v = v(xfilter_amp.o1)[length(v(xfilter_amp.o1)) - 1]
+alterparam seed_vbp = $&seed_vbp_v
+alterparam seed_vbc = $&seed_vbc_v
+alterparam seed_vocm = $&seed_vocm_v
+alterparam seed_voff = $&seed_voff_v
+alterparam seed_va = $&seed_va_v
+alterparam seed_vb = $&seed_vb_v
+alterparam seed_out = $&seed_out_v
+alterparam seed_a1_nd = $&seed_a1_nd_v
+alterparam seed_a1_o1 = $&seed_a1_o1_v
+alterparam seed_a2_nd = $&seed_a2_nd_v
+alterparam seed_a2_o1 = $&seed_a2_o1_v
+alterparam seed_a3_nd = $&seed_a3_nd_v
+alterparam seed_a3_o1 = $&seed_a3_o1_v
+alterparam seed_buffer_nd = $&seed_buffer_nd_v
+alterparam seed_buffer_o1 = $&seed_buffer_o1_v
+alterparam seed_filter_nd = $&seed_filter_nd_v
+alterparam seed_filter_o1 = $&seed_filter_o1_v
+reset
+option temp=125
+option reltol=1e-8 vntol=1e-10 abstol=1e-15
+op
+let slope = (v(ina_out) - $cold_v)/165
 set slope = "$&slope"
 
 * sampled kt/c at both phases, white up to half the clock

@@ -30,6 +30,10 @@ radc OUT 0 10meg
 btemp die 0 v=temper
 rdie die 0 1meg
 
+* the operating point at zero supply takes 200 to 300 newton iterations, because every filter
+* switch is off and the switched plates are held only by junction leakage
+.options itl1=500
+
 * the settled level rests on reltol, not on the step, so the truncation tolerance is
 * raised to cut the cpu time by two thirds
 .options klu method=gear reltol=1e-4 trtol=100

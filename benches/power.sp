@@ -22,6 +22,10 @@ xdut VDD 0 IREF VREF CLK CODE0 CODE1 CODE2 CODE3 OUT pitmon
 cadc OUT 0 2p
 radc OUT 0 10meg
 
+* the operating point at zero supply takes 200 to 300 newton iterations, because every filter
+* switch is off and the switched plates are held only by junction leakage
+.options itl1=500
+
 .options method=gear
 
 * 20 clock periods once the bias has settled

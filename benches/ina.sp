@@ -39,6 +39,9 @@ cload INA_OUT 0 1.1p
 .nodeset v(xina.xa1.nd)={seed_a1_nd} v(xina.xa1.o1)={seed_a1_o1} v(xina.xa2.nd)={seed_a2_nd} v(xina.xa2.o1)={seed_a2_o1}
 .nodeset v(xina.xa3.nd)={seed_a3_nd} v(xina.xa3.o1)={seed_a3_o1} v(xdac.xbuf.nd)={seed_buffer_nd} v(xdac.xbuf.o1)={seed_buffer_o1}
 
+* the code buffers at their logic levels, since newton from the default start can cycle in them
+.nodeset v(xdac.c0)=0 v(xdac.c0b)={vdd} v(xdac.c1)=0 v(xdac.c1b)={vdd} v(xdac.c2)=0 v(xdac.c2b)={vdd} v(xdac.c3)={vdd} v(xdac.c3b)=0
+
 .control
 * power-up, since newton from the default start cycles in the op-amps' first stages
 save v(vbp) v(vbc) v(vocm) v(voff) v(xina.va) v(xina.vb) v(ina_out) v(xina.xa1.nd) v(xina.xa1.o1) v(xina.xa2.nd) v(xina.xa2.o1) v(xina.xa3.nd) v(xina.xa3.o1) v(xdac.xbuf.nd) v(xdac.xbuf.o1)

@@ -38,6 +38,9 @@ rdie die 0 1meg
 .nodeset v(xina.xa3.o1)={seed_a3_o1} v(xdac.xbuf.nd)={seed_buffer_nd} v(xdac.xbuf.o1)={seed_buffer_o1} v(xfilter_amp.nd)={seed_filter_nd}
 .nodeset v(xfilter_amp.o1)={seed_filter_o1}
 
+* the code buffers at their logic levels, since newton from the default start can cycle in them
+.nodeset v(xdac.c0)=0 v(xdac.c0b)={vdd} v(xdac.c1)=0 v(xdac.c1b)={vdd} v(xdac.c2)=0 v(xdac.c2b)={vdd} v(xdac.c3)={vdd} v(xdac.c3b)=0
+
 .control
 * power-up, since newton from the default start cycles in the op-amps' first stages
 tran 1u 300u uic
@@ -97,6 +100,7 @@ let kelvin = v(die) + 273.15
 set kelvin = "$&kelvin"
 
 * amplifier output at both ends of the range, each from its own power-up
+reset
 option temp=-40
 tran 1u 300u uic
 let seed_vbp_v = v(vbp)[length(v(vbp)) - 1]
@@ -139,6 +143,7 @@ option reltol=1e-8 vntol=1e-10 abstol=1e-15
 op
 let cold_v = v(ina_out)
 set cold_v = "$&cold_v"
+reset
 option temp=125
 tran 1u 300u uic
 let seed_vbp_v = v(vbp)[length(v(vbp)) - 1]

@@ -16,6 +16,10 @@ cload8 E8 0 4p
 * them newton from the default start swings vbp above vdd and back at some temperatures.
 .nodeset v(VBP)={vdd-0.81} v(VBC)={vdd-0.925}
 
+* each point ends within the tolerances, and at the default reltol that moved the figure
+* by up to 0.09 c with the start of the iteration
+.options reltol=1e-8 vntol=1e-10 abstol=1e-15
+
 .dc temp -40 125 1
 
 .control

@@ -131,6 +131,27 @@ CPU time                                       604 s
 The overlap figures use a threshold of VDD/2 from the start of the ramp, so they include the
 first part of the ramp, where no gate has valid levels.
 
+Operating points
+----------------
+
+Every operating point of the clocked decks converges by the direct Newton iteration, with no
+gmin or source stepping (Operating points reached only through gmin or source stepping).
+The channel and power decks start at zero supply, where every filter switch is off and the
+switched plates float, and allow 500 iterations (itl1) for it, against 200 to 300 taken.
+
+The linearity filter deck starts from design levels: the clock generator and the code
+buffers at their logic levels in phase 2, VBP at VDD - 0.81 V, VBC at VDD - 0.925 V, VOFF at
+0.3 V and each opamp_p first stage at 0.55 V (nd) and 0.5 V (o1). Its .ic lines hold the
+integrator outputs as before.
+
+The ripple deck powers up the quiet channel for 29.19 us, to an ADC sample instant, and its
+final levels start the bias, the DAC and the amplifier of both channels. The clock
+generator, code buffers and filter op-amps take the design levels above. The separate
+operating point that gave the amplifier's DC output is gone, because the integrators have
+no DC solution with only capacitors around them. The first of the two runs leaves the
+sampling plate to the amplifier, and the amplifier output at its start is used as the input
+level of the measured run.
+
 Supply ripple
 -------------
 

@@ -8,7 +8,8 @@ data are written, but the bench counts the line as a failure, as it must. The fi
 channel's sizes gave no such line at ff_hot, while the crossing at ff, 125 C, 1.62 V with
 high passives had it already.
 
-The cause has not been isolated. The direct Newton iteration does not converge from the
-default start, and which node holds it back was not found. The fix planned is a nodeset or
-a better start in the stability bench, so that the operating point converges directly. It
-is not made yet, and until it is, the stability rows at ff_hot fail.
+The direct Newton iteration does not converge from the default start. The cause was later
+found in the op-amps' first stages, the core's bias pair and the code buffers, and the
+stability bench now starts each phase's operating points from a power-up run (Operating
+points reached only through gmin or source stepping). The stability logs hold no stepping
+line at ff_hot.

@@ -46,22 +46,24 @@ Fix
 
 Each bench now starts its operating points so that the direct iteration converges.
 
-=====================================  ===========================================================
-bench                                  start
-=====================================  ===========================================================
-ina, noise, linearity DC, stability    a power-up run seeds the nodesets
-linearity filter                       design levels
-ripple                                 a power-up run of the quiet channel, and design levels
-channel, power                         itl1 500
-core                                   VBP and VBC at their design levels
-=====================================  ===========================================================
+===================================  ======================================================
+bench                                start
+===================================  ======================================================
+ina, noise, linearity DC, stability  a power-up run seeds the nodesets
+linearity filter                     design levels
+ripple                               a power-up run of the quiet channel, and design levels
+channel, power                       itl1 500
+core                                 VBP and VBC at their design levels
+===================================  ======================================================
 
 The power-up run is a transient from zero in which VDD, VREF and CODE3 ramp in 20 us and
 the IREF sink follows VDD and loses its current below about 0.1 V on the pin, as in the
 channel bench. Its final levels (300 us, 1 ms in the stability bench for the integrators'
 10 Mohm loops) become the nodesets, through parameters and ``alterparam``, of VBP, VBC, VOCM,
-VOFF, the amplifier's nets and the first stage of every op-amp. The sources keep their DC
-values for the analyses, which therefore see the same circuit as before.
+VOFF, the amplifier's nets and the first stage of every op-amp. The DC decks also seed each
+op-amp's bias chain, without which the linearity sweep left the direct iteration near 57 C
+at the crossing. The sources keep their DC values for the analyses, which therefore see the
+same circuit as before.
 
 The design levels are the clock generator and the code buffers at their logic levels in
 phase 2, VBP at VDD - 0.81 V and VBC at VDD - 0.925 V, VOFF at 0.3 V, and every opamp_p first
@@ -85,3 +87,46 @@ the DC decks tighten their tolerances for it (Direct sweeps stop at reltol).
 Result
 ------
 
+The benches were run with ``signoff sim`` at tt, ss_cold, ff_hot and ff, 125 C, 1.62 V with
+high passives (extracted sensor core, other blocks schematic, no mismatch samples, the
+channel at the corner's own temperature). No log of the stability, ina, noise, power,
+channel, ripple, linearity (DC and filter decks) or core bench holds a stepping line or a
+transient fallback. The stability margins, the noise, the supply current and every channel
+figure are the same as before to the printed digit. The figures that moved are below, before
+and after.
+
+=========================  ======================  ===================  ====================  ====================
+figure                     tt                      ss_cold              ff_hot                crossing
+=========================  ======================  ===================  ====================  ====================
+ina nonlinearity, %        0.00024626, 0.00024645  0.001819, 0.0018192  0.0015242, 0.0015241  0.0029204, 0.0029203
+ripple shift, C            0.052336, 0.052321      0.066351, 0.066366   0.13542, 0.13817      0.14351, 0.14336
+linearity nonlinearity, C  0.1361, 0.16079         0.19597, 0.14227     0.076607, 0.071688    0.096031, 0.081583
+lowest output, V           0.3297, 0.32969         0.32954, 0.32949     0.3292, 0.3291        0.32978, 0.32976
+core nonlinearity, C       0.15893, 0.1175         0.12655, 0.11928     0.13344, 0.11597      0.13802, 0.11948
+=========================  ======================  ===================  ====================  ====================
+
+The amplifier and linearity DC sweeps agree with the earlier ones to 20 nV at every point.
+The core figure moved with its tolerances (Direct sweeps stop at reltol). The ripple figure
+is the largest of 128 differences, read while the filter still settles from its start, and
+the amplifier level of that start now comes from the first run instead of a separate
+operating point (68 uV apart at tt).
+
+The linearity nonlinearity moves with where, within reltol 1e-4, the filter deck's operating
+point at the start of a run ends. At tt the same deck gave 0.136 C through source stepping,
+0.141 C through dynamic gmin stepping, 0.161 C directly from the design levels and 0.117 C
+directly with VBP's level at VDD - 0.78 V. The starting states agree to 40 uV, the samples
+of OUT drift apart by up to 70 uV over the 94 us that the bench reads, and the fit of the
+settled level, which extrapolates over more than twice that span, turns this into 0.2 mV.
+The figure is therefore resolved to about 0.025 C only, which belongs to the open question
+of the clocked decks' tolerances. The output window figures agree to 0.2 mV.
+
+Mismatch sample 27 of ``make mismatch`` (seed 27), which had logged 'source stepping
+failed' in its filter deck, now runs cleanly. The bench command on signoff's seed-27 header
+at tt gave a lowest output of 0.3362 V, a highest of 1.4250 V and a nonlinearity of
+0.118 C, and seed 32 gave 0.2963 V, 1.3866 V and 0.099 C. The earlier decks on the same
+header still fail sample 27 in the same way.
+
+CPU time at tt (one thread, ``signoff sim``) fell from 60 to 4.9 s for the ina bench, from
+24 to 7.3 s for the stability bench and from about 43 to 5 s for the linearity DC deck. The
+ripple runs take about 10 % longer for the power-up, and the channel, power, noise, core and
+linearity filter runs are unchanged.

@@ -39,72 +39,19 @@ cw_ina INA_OUT 0 60f
 .nodeset v(xdac.c0)=0 v(xdac.c0b)={vdd} v(xdac.c1)=0 v(xdac.c1b)={vdd} v(xdac.c2)=0 v(xdac.c2b)={vdd} v(xdac.c3)={vdd} v(xdac.c3b)=0
 
 .control
+set seed_nodes = ( vbp vbc vocm voff xina.va xina.vb ina_out xina.xa1.nb1 xina.xa1.nbn xina.xa1.vpc xina.xa1.tail xina.xa1.nd xina.xa1.o1 xina.xa2.nb1 xina.xa2.nbn xina.xa2.vpc xina.xa2.tail xina.xa2.nd xina.xa2.o1 xina.xa3.nb1 xina.xa3.nbn xina.xa3.vbt xina.xa3.nd xina.xa3.o1 xina.tail3 xdac.xbuf.nb1 xdac.xbuf.nbn xdac.xbuf.vbt xdac.xbuf.nd xdac.xbuf.o1 xdac.tail_buffer )
+set seed_names = ( vbp vbc vocm voff va vb out a1_nb1 a1_nbn a1_vpc a1_tail a1_nd a1_o1 a2_nb1 a2_nbn a2_vpc a2_tail a2_nd a2_o1 a3_nb1 a3_nbn a3_vbt a3_nd a3_o1 a3_tail buffer_nb1 buffer_nbn buffer_vbt buffer_nd buffer_o1 buffer_tail )
 * power-up at -40 C, since newton from the default start cycles in the op-amps' first stages
 option temp=-40
-save v(vbp) v(vbc) v(vocm) v(voff) v(xina.va) v(xina.vb) v(ina_out) v(xina.xa1.nb1) v(xina.xa1.nbn) v(xina.xa1.vpc) v(xina.xa1.tail) v(xina.xa1.nd) v(xina.xa1.o1) v(xina.xa2.nb1) v(xina.xa2.nbn) v(xina.xa2.vpc) v(xina.xa2.tail) v(xina.xa2.nd) v(xina.xa2.o1) v(xina.xa3.nb1) v(xina.xa3.nbn) v(xina.xa3.vbt) v(xina.xa3.nd) v(xina.xa3.o1) v(xina.tail3) v(xdac.xbuf.nb1) v(xdac.xbuf.nbn) v(xdac.xbuf.vbt) v(xdac.xbuf.nd) v(xdac.xbuf.o1) v(xdac.tail_buffer)
+save $seed_nodes
 tran 1u 300u uic
-let seed_vbp_v = v(vbp)[length(v(vbp)) - 1]
-let seed_vbc_v = v(vbc)[length(v(vbc)) - 1]
-let seed_vocm_v = v(vocm)[length(v(vocm)) - 1]
-let seed_voff_v = v(voff)[length(v(voff)) - 1]
-let seed_va_v = v(xina.va)[length(v(xina.va)) - 1]
-let seed_vb_v = v(xina.vb)[length(v(xina.vb)) - 1]
-let seed_out_v = v(ina_out)[length(v(ina_out)) - 1]
-let seed_a1_nb1_v = v(xina.xa1.nb1)[length(v(xina.xa1.nb1)) - 1]
-let seed_a1_nbn_v = v(xina.xa1.nbn)[length(v(xina.xa1.nbn)) - 1]
-let seed_a1_vpc_v = v(xina.xa1.vpc)[length(v(xina.xa1.vpc)) - 1]
-let seed_a1_tail_v = v(xina.xa1.tail)[length(v(xina.xa1.tail)) - 1]
-let seed_a1_nd_v = v(xina.xa1.nd)[length(v(xina.xa1.nd)) - 1]
-let seed_a1_o1_v = v(xina.xa1.o1)[length(v(xina.xa1.o1)) - 1]
-let seed_a2_nb1_v = v(xina.xa2.nb1)[length(v(xina.xa2.nb1)) - 1]
-let seed_a2_nbn_v = v(xina.xa2.nbn)[length(v(xina.xa2.nbn)) - 1]
-let seed_a2_vpc_v = v(xina.xa2.vpc)[length(v(xina.xa2.vpc)) - 1]
-let seed_a2_tail_v = v(xina.xa2.tail)[length(v(xina.xa2.tail)) - 1]
-let seed_a2_nd_v = v(xina.xa2.nd)[length(v(xina.xa2.nd)) - 1]
-let seed_a2_o1_v = v(xina.xa2.o1)[length(v(xina.xa2.o1)) - 1]
-let seed_a3_nb1_v = v(xina.xa3.nb1)[length(v(xina.xa3.nb1)) - 1]
-let seed_a3_nbn_v = v(xina.xa3.nbn)[length(v(xina.xa3.nbn)) - 1]
-let seed_a3_vbt_v = v(xina.xa3.vbt)[length(v(xina.xa3.vbt)) - 1]
-let seed_a3_nd_v = v(xina.xa3.nd)[length(v(xina.xa3.nd)) - 1]
-let seed_a3_o1_v = v(xina.xa3.o1)[length(v(xina.xa3.o1)) - 1]
-let seed_a3_tail_v = v(xina.tail3)[length(v(xina.tail3)) - 1]
-let seed_buffer_nb1_v = v(xdac.xbuf.nb1)[length(v(xdac.xbuf.nb1)) - 1]
-let seed_buffer_nbn_v = v(xdac.xbuf.nbn)[length(v(xdac.xbuf.nbn)) - 1]
-let seed_buffer_vbt_v = v(xdac.xbuf.vbt)[length(v(xdac.xbuf.vbt)) - 1]
-let seed_buffer_nd_v = v(xdac.xbuf.nd)[length(v(xdac.xbuf.nd)) - 1]
-let seed_buffer_o1_v = v(xdac.xbuf.o1)[length(v(xdac.xbuf.o1)) - 1]
-let seed_buffer_tail_v = v(xdac.tail_buffer)[length(v(xdac.tail_buffer)) - 1]
-alterparam seed_vbp = $&seed_vbp_v
-alterparam seed_vbc = $&seed_vbc_v
-alterparam seed_vocm = $&seed_vocm_v
-alterparam seed_voff = $&seed_voff_v
-alterparam seed_va = $&seed_va_v
-alterparam seed_vb = $&seed_vb_v
-alterparam seed_out = $&seed_out_v
-alterparam seed_a1_nb1 = $&seed_a1_nb1_v
-alterparam seed_a1_nbn = $&seed_a1_nbn_v
-alterparam seed_a1_vpc = $&seed_a1_vpc_v
-alterparam seed_a1_tail = $&seed_a1_tail_v
-alterparam seed_a1_nd = $&seed_a1_nd_v
-alterparam seed_a1_o1 = $&seed_a1_o1_v
-alterparam seed_a2_nb1 = $&seed_a2_nb1_v
-alterparam seed_a2_nbn = $&seed_a2_nbn_v
-alterparam seed_a2_vpc = $&seed_a2_vpc_v
-alterparam seed_a2_tail = $&seed_a2_tail_v
-alterparam seed_a2_nd = $&seed_a2_nd_v
-alterparam seed_a2_o1 = $&seed_a2_o1_v
-alterparam seed_a3_nb1 = $&seed_a3_nb1_v
-alterparam seed_a3_nbn = $&seed_a3_nbn_v
-alterparam seed_a3_vbt = $&seed_a3_vbt_v
-alterparam seed_a3_nd = $&seed_a3_nd_v
-alterparam seed_a3_o1 = $&seed_a3_o1_v
-alterparam seed_a3_tail = $&seed_a3_tail_v
-alterparam seed_buffer_nb1 = $&seed_buffer_nb1_v
-alterparam seed_buffer_nbn = $&seed_buffer_nbn_v
-alterparam seed_buffer_vbt = $&seed_buffer_vbt_v
-alterparam seed_buffer_nd = $&seed_buffer_nd_v
-alterparam seed_buffer_o1 = $&seed_buffer_o1_v
-alterparam seed_buffer_tail = $&seed_buffer_tail_v
+let index = 1
+foreach node $seed_nodes
+  set name = $seed_names[$&index]
+  let final = v($node)[length(v($node)) - 1]
+  alterparam seed_$name = $&final
+  let index = index + 1
+end
 
 * a temperature sweep solves every point afresh from the nodesets, so it runs in 10 C
 * pieces, each started from the last point of the one before
@@ -117,71 +64,16 @@ while piece_start le 125
   reset
   * the output moves by less than reltol 1e-3 resolves from one point to the next
   option reltol=1e-8 vntol=1e-10 abstol=1e-15
-  save v(vbp) v(vbc) v(vocm) v(voff) v(xina.va) v(xina.vb) v(ina_out) v(xina.xa1.nb1) v(xina.xa1.nbn) v(xina.xa1.vpc) v(xina.xa1.tail) v(xina.xa1.nd) v(xina.xa1.o1) v(xina.xa2.nb1) v(xina.xa2.nbn) v(xina.xa2.vpc) v(xina.xa2.tail) v(xina.xa2.nd) v(xina.xa2.o1) v(xina.xa3.nb1) v(xina.xa3.nbn) v(xina.xa3.vbt) v(xina.xa3.nd) v(xina.xa3.o1) v(xina.tail3) v(xdac.xbuf.nb1) v(xdac.xbuf.nbn) v(xdac.xbuf.vbt) v(xdac.xbuf.nd) v(xdac.xbuf.o1) v(xdac.tail_buffer)
+  save $seed_nodes
   dc temp $&piece_start $&piece_end 1
   wrdata linearity_dc.dat v(ina_out)
-  let seed_vbp_v = v(vbp)[length(v(vbp)) - 1]
-  let seed_vbc_v = v(vbc)[length(v(vbc)) - 1]
-  let seed_vocm_v = v(vocm)[length(v(vocm)) - 1]
-  let seed_voff_v = v(voff)[length(v(voff)) - 1]
-  let seed_va_v = v(xina.va)[length(v(xina.va)) - 1]
-  let seed_vb_v = v(xina.vb)[length(v(xina.vb)) - 1]
-  let seed_out_v = v(ina_out)[length(v(ina_out)) - 1]
-  let seed_a1_nb1_v = v(xina.xa1.nb1)[length(v(xina.xa1.nb1)) - 1]
-  let seed_a1_nbn_v = v(xina.xa1.nbn)[length(v(xina.xa1.nbn)) - 1]
-  let seed_a1_vpc_v = v(xina.xa1.vpc)[length(v(xina.xa1.vpc)) - 1]
-  let seed_a1_tail_v = v(xina.xa1.tail)[length(v(xina.xa1.tail)) - 1]
-  let seed_a1_nd_v = v(xina.xa1.nd)[length(v(xina.xa1.nd)) - 1]
-  let seed_a1_o1_v = v(xina.xa1.o1)[length(v(xina.xa1.o1)) - 1]
-  let seed_a2_nb1_v = v(xina.xa2.nb1)[length(v(xina.xa2.nb1)) - 1]
-  let seed_a2_nbn_v = v(xina.xa2.nbn)[length(v(xina.xa2.nbn)) - 1]
-  let seed_a2_vpc_v = v(xina.xa2.vpc)[length(v(xina.xa2.vpc)) - 1]
-  let seed_a2_tail_v = v(xina.xa2.tail)[length(v(xina.xa2.tail)) - 1]
-  let seed_a2_nd_v = v(xina.xa2.nd)[length(v(xina.xa2.nd)) - 1]
-  let seed_a2_o1_v = v(xina.xa2.o1)[length(v(xina.xa2.o1)) - 1]
-  let seed_a3_nb1_v = v(xina.xa3.nb1)[length(v(xina.xa3.nb1)) - 1]
-  let seed_a3_nbn_v = v(xina.xa3.nbn)[length(v(xina.xa3.nbn)) - 1]
-  let seed_a3_vbt_v = v(xina.xa3.vbt)[length(v(xina.xa3.vbt)) - 1]
-  let seed_a3_nd_v = v(xina.xa3.nd)[length(v(xina.xa3.nd)) - 1]
-  let seed_a3_o1_v = v(xina.xa3.o1)[length(v(xina.xa3.o1)) - 1]
-  let seed_a3_tail_v = v(xina.tail3)[length(v(xina.tail3)) - 1]
-  let seed_buffer_nb1_v = v(xdac.xbuf.nb1)[length(v(xdac.xbuf.nb1)) - 1]
-  let seed_buffer_nbn_v = v(xdac.xbuf.nbn)[length(v(xdac.xbuf.nbn)) - 1]
-  let seed_buffer_vbt_v = v(xdac.xbuf.vbt)[length(v(xdac.xbuf.vbt)) - 1]
-  let seed_buffer_nd_v = v(xdac.xbuf.nd)[length(v(xdac.xbuf.nd)) - 1]
-  let seed_buffer_o1_v = v(xdac.xbuf.o1)[length(v(xdac.xbuf.o1)) - 1]
-  let seed_buffer_tail_v = v(xdac.tail_buffer)[length(v(xdac.tail_buffer)) - 1]
-  alterparam seed_vbp = $&seed_vbp_v
-  alterparam seed_vbc = $&seed_vbc_v
-  alterparam seed_vocm = $&seed_vocm_v
-  alterparam seed_voff = $&seed_voff_v
-  alterparam seed_va = $&seed_va_v
-  alterparam seed_vb = $&seed_vb_v
-  alterparam seed_out = $&seed_out_v
-  alterparam seed_a1_nb1 = $&seed_a1_nb1_v
-  alterparam seed_a1_nbn = $&seed_a1_nbn_v
-  alterparam seed_a1_vpc = $&seed_a1_vpc_v
-  alterparam seed_a1_tail = $&seed_a1_tail_v
-  alterparam seed_a1_nd = $&seed_a1_nd_v
-  alterparam seed_a1_o1 = $&seed_a1_o1_v
-  alterparam seed_a2_nb1 = $&seed_a2_nb1_v
-  alterparam seed_a2_nbn = $&seed_a2_nbn_v
-  alterparam seed_a2_vpc = $&seed_a2_vpc_v
-  alterparam seed_a2_tail = $&seed_a2_tail_v
-  alterparam seed_a2_nd = $&seed_a2_nd_v
-  alterparam seed_a2_o1 = $&seed_a2_o1_v
-  alterparam seed_a3_nb1 = $&seed_a3_nb1_v
-  alterparam seed_a3_nbn = $&seed_a3_nbn_v
-  alterparam seed_a3_vbt = $&seed_a3_vbt_v
-  alterparam seed_a3_nd = $&seed_a3_nd_v
-  alterparam seed_a3_o1 = $&seed_a3_o1_v
-  alterparam seed_a3_tail = $&seed_a3_tail_v
-  alterparam seed_buffer_nb1 = $&seed_buffer_nb1_v
-  alterparam seed_buffer_nbn = $&seed_buffer_nbn_v
-  alterparam seed_buffer_vbt = $&seed_buffer_vbt_v
-  alterparam seed_buffer_nd = $&seed_buffer_nd_v
-  alterparam seed_buffer_o1 = $&seed_buffer_o1_v
-  alterparam seed_buffer_tail = $&seed_buffer_tail_v
+  let index = 1
+  foreach node $seed_nodes
+    set name = $seed_names[$&index]
+    let final = v($node)[length(v($node)) - 1]
+    alterparam seed_$name = $&final
+    let index = index + 1
+  end
   setplot const
   let piece_start = piece_end + 1
 end

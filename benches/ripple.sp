@@ -92,43 +92,23 @@ radc_rippled OUT_RIPPLED 0 10meg
 .options trtol=100
 
 .control
+set seed_nodes = ( xquiet.vbp xquiet.vbc xquiet.vocm xquiet.voff xquiet.xina.va xquiet.xina.vb xquiet.ina_out xquiet.xina.xa1.nd xquiet.xina.xa1.o1 xquiet.xina.xa2.nd xquiet.xina.xa2.o1 xquiet.xina.xa3.nd xquiet.xina.xa3.o1 xquiet.xdac.xbuf.nd xquiet.xdac.xbuf.o1 )
+set seed_names = ( vbp vbc vocm voff va vb amplifier a1_nd a1_o1 a2_nd a2_o1 a3_nd a3_o1 buffer_nd buffer_o1 )
 * power-up of the quiet channel, since newton from the default start cycles in the
 * amplifier's op-amps. It ends at an adc sample instant, where vag has settled and the
 * amplifier output is within 0.2 mv of its dc level, which the next run reads.
 save v(xquiet.vbp) v(xquiet.vbc) v(xquiet.vocm) v(xquiet.voff) v(xquiet.xina.va) v(xquiet.xina.vb) v(xquiet.ina_out) v(xquiet.xina.xa1.nd) v(xquiet.xina.xa1.o1) v(xquiet.xina.xa2.nd) v(xquiet.xina.xa2.o1) v(xquiet.xina.xa3.nd) v(xquiet.xina.xa3.o1) v(xquiet.xdac.xbuf.nd) v(xquiet.xdac.xbuf.o1) v(xquiet.vag)
 tran 0.1u 29.1875u uic
-let seed_vbp_v = v(xquiet.vbp)[length(v(xquiet.vbp)) - 1]
-let seed_vbc_v = v(xquiet.vbc)[length(v(xquiet.vbc)) - 1]
-let seed_vocm_v = v(xquiet.vocm)[length(v(xquiet.vocm)) - 1]
-let seed_voff_v = v(xquiet.voff)[length(v(xquiet.voff)) - 1]
-let seed_va_v = v(xquiet.xina.va)[length(v(xquiet.xina.va)) - 1]
-let seed_vb_v = v(xquiet.xina.vb)[length(v(xquiet.xina.vb)) - 1]
-let seed_amplifier_v = v(xquiet.ina_out)[length(v(xquiet.ina_out)) - 1]
-let seed_a1_nd_v = v(xquiet.xina.xa1.nd)[length(v(xquiet.xina.xa1.nd)) - 1]
-let seed_a1_o1_v = v(xquiet.xina.xa1.o1)[length(v(xquiet.xina.xa1.o1)) - 1]
-let seed_a2_nd_v = v(xquiet.xina.xa2.nd)[length(v(xquiet.xina.xa2.nd)) - 1]
-let seed_a2_o1_v = v(xquiet.xina.xa2.o1)[length(v(xquiet.xina.xa2.o1)) - 1]
-let seed_a3_nd_v = v(xquiet.xina.xa3.nd)[length(v(xquiet.xina.xa3.nd)) - 1]
-let seed_a3_o1_v = v(xquiet.xina.xa3.o1)[length(v(xquiet.xina.xa3.o1)) - 1]
-let seed_buffer_nd_v = v(xquiet.xdac.xbuf.nd)[length(v(xquiet.xdac.xbuf.nd)) - 1]
-let seed_buffer_o1_v = v(xquiet.xdac.xbuf.o1)[length(v(xquiet.xdac.xbuf.o1)) - 1]
-alterparam seed_vbp = $&seed_vbp_v
-alterparam seed_vbc = $&seed_vbc_v
-alterparam seed_vocm = $&seed_vocm_v
-alterparam seed_voff = $&seed_voff_v
-alterparam seed_va = $&seed_va_v
-alterparam seed_vb = $&seed_vb_v
-alterparam seed_amplifier = $&seed_amplifier_v
-alterparam seed_a1_nd = $&seed_a1_nd_v
-alterparam seed_a1_o1 = $&seed_a1_o1_v
-alterparam seed_a2_nd = $&seed_a2_nd_v
-alterparam seed_a2_o1 = $&seed_a2_o1_v
-alterparam seed_a3_nd = $&seed_a3_nd_v
-alterparam seed_a3_o1 = $&seed_a3_o1_v
-alterparam seed_buffer_nd = $&seed_buffer_nd_v
-alterparam seed_buffer_o1 = $&seed_buffer_o1_v
+let index = 1
+foreach node $seed_nodes
+  set name = $seed_names[$&index]
+  let final = v($node)[length(v($node)) - 1]
+  alterparam seed_$name = $&final
+  let index = index + 1
+end
 let ground = v(xquiet.vag)[length(v(xquiet.vag)) - 1]
-alterparam input = $&seed_amplifier_v
+let amplifier = v(xquiet.ina_out)[length(v(xquiet.ina_out)) - 1]
+alterparam input = $&amplifier
 alterparam ramp = 1
 alterparam vag = $&ground
 reset

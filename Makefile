@@ -10,6 +10,9 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUT := build/layout/sensor_core.mag
 PYTHON_EXE ?= python3
 
+# a3 runs opamp_p at sizes of its own
+A3_SIZES := $(shell sed -n 's/^xa3 .* opamp_p //p' circuits/ina.spice)
+
 .PHONY: all test pytest signoff pending channel ramp blocks opamps clocks filter codes crossings mismatch offset headroom core-headroom lock clean layout layout-png
 
 all: test
@@ -59,6 +62,9 @@ opamps:
 	$(BLOCK_RUN) benches/blocks/opamp_p_range.sp ss -40 1.62
 	$(BLOCK_RUN) benches/blocks/opamp_p_range.sp ff 125 1.62
 	$(BLOCK_RUN) benches/blocks/opamp_p_range.sp ss 125 1.62
+	$(BLOCK_RUN) benches/blocks/opamp_p_range.sp ss -40 1.62 build/blocks/a3 $(A3_SIZES)
+	$(BLOCK_RUN) benches/blocks/opamp_p_range.sp ff 125 1.62 build/blocks/a3 $(A3_SIZES)
+	$(BLOCK_RUN) benches/blocks/opamp_p_range.sp ss 125 1.62 build/blocks/a3 $(A3_SIZES)
 	$(BLOCK_RUN) benches/blocks/opamp_p_psrr.sp tt 27 1.8
 	$(BLOCK_RUN) benches/blocks/opamp_p_psrr.sp ss -40 1.62
 	$(BLOCK_RUN) benches/blocks/opamp_p_psrr.sp ff 125 1.62

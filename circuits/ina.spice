@@ -11,7 +11,9 @@ xrf2 VB INN2 VSS sky130_fd_pr__res_high_po_1p41 w=1.41 l=346.68
 * difference stage, g2 = r2/r1 = 7.56
 * the offset reaches the inverting side through r3 from voff, and the matching r3 of the
 * non-inverting side goes to vss, so no divider node carries a signal current through r3
-xa3 VDD VSS VBP VBC INP3 INN3 OUT tail3 VDD opamp_p
+* a3 takes twice the pair and 6 times the mirror area of the filter op-amps for a lower offset,
+* since its loop crosses over near 0.3 mhz, far below the larger mirror's pole
+xa3 VDD VSS VBP VBC INP3 INN3 OUT tail3 VDD opamp_p pair_width=80 mirror_width=40 mirror_length=15
 xr1p VA INP3 VSS sky130_fd_pr__res_high_po_1p41 w=1.41 l=230.68 $ 53.5k
 xr1n VB INN3 VSS sky130_fd_pr__res_high_po_1p41 w=1.41 l=230.68
 xr2p_a INP3 r2p_1 VSS sky130_fd_pr__res_high_po_1p41 w=1.41 l=413.94 $ 4 x 95.8k, 404k less the 21.4k of the vocm divider

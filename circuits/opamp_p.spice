@@ -1,5 +1,6 @@
 * pitmon op-amp, pfet_01v8_lvt input pair
-.subckt opamp_p VDD VSS VBP VBC INP INN OUT TAIL WELL
+.subckt opamp_p VDD VSS VBP VBC INP INN OUT TAIL WELL pair_width=40 pair_length=8 mirror_width=16 mirror_length=6
+* pair and mirror default to the sizes the fast loops (filter, voff follower) can carry
 
 * bias copy, 2 ua, the same halves (w 8, l 20 and w 12, l 1) as the core mirror
 xmb_a nb1 VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58
@@ -17,14 +18,14 @@ xmt_3 TAIL vbt VDD VDD sky130_fd_pr__pfet_01v8_lvt w=80 l=4 ad=23.2 as=23.2 pd=1
 xmt_4 TAIL vbt VDD VDD sky130_fd_pr__pfet_01v8_lvt w=80 l=4 ad=23.2 as=23.2 pd=160.58 ps=160.58
 
 * input pair in a well of its own, tied to TAIL in the filter to keep VDD ripple off the virtual grounds
-xm1_a nd INN TAIL WELL sky130_fd_pr__pfet_01v8_lvt w=40 l=8 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ 640 um2 per side, 0.43 mv sigma
-xm1_b nd INN TAIL WELL sky130_fd_pr__pfet_01v8_lvt w=40 l=8 ad=11.6 as=11.6 pd=80.58 ps=80.58
-xm2_a o1 INP TAIL WELL sky130_fd_pr__pfet_01v8_lvt w=40 l=8 ad=11.6 as=11.6 pd=80.58 ps=80.58
-xm2_b o1 INP TAIL WELL sky130_fd_pr__pfet_01v8_lvt w=40 l=8 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xm1_a nd INN TAIL WELL sky130_fd_pr__pfet_01v8_lvt w={pair_width} l={pair_length} ad={0.29*pair_width} as={0.29*pair_width} pd={2*(pair_width+0.29)} ps={2*(pair_width+0.29)} $ 640 um2 per side by default, more loads the follower's output and the filter's summing nodes
+xm1_b nd INN TAIL WELL sky130_fd_pr__pfet_01v8_lvt w={pair_width} l={pair_length} ad={0.29*pair_width} as={0.29*pair_width} pd={2*(pair_width+0.29)} ps={2*(pair_width+0.29)}
+xm2_a o1 INP TAIL WELL sky130_fd_pr__pfet_01v8_lvt w={pair_width} l={pair_length} ad={0.29*pair_width} as={0.29*pair_width} pd={2*(pair_width+0.29)} ps={2*(pair_width+0.29)}
+xm2_b o1 INP TAIL WELL sky130_fd_pr__pfet_01v8_lvt w={pair_width} l={pair_length} ad={0.29*pair_width} as={0.29*pair_width} pd={2*(pair_width+0.29)} ps={2*(pair_width+0.29)}
 
 * cascoded mirror load
-xm3 x3 nd VSS VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=6 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ w/l 2.7, longer cuts the low input range and a larger area the filter phase margin
-xm4 x4 nd VSS VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=6 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xm3 x3 nd VSS VSS sky130_fd_pr__nfet_01v8_lvt w={mirror_width} l={mirror_length} ad={0.29*mirror_width} as={0.29*mirror_width} pd={2*(mirror_width+0.29)} ps={2*(mirror_width+0.29)} $ keep w/l near 2.7, since lower cuts the low input range, and a larger area moves the mirror pole toward the fast loops' crossover
+xm4 x4 nd VSS VSS sky130_fd_pr__nfet_01v8_lvt w={mirror_width} l={mirror_length} ad={0.29*mirror_width} as={0.29*mirror_width} pd={2*(mirror_width+0.29)} ps={2*(mirror_width+0.29)}
 xm3c nd nbn x3 VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xm4c o1 nbn x4 VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
 

@@ -10,7 +10,7 @@ vset set 0 dc 0.3 ac 1
 r1 set inn 500k
 r2 inn out 500k
 cl out 0 2p
-xa vdd 0 vbp vbc inp inn out tail vdd opamp_p
+xa vdd 0 vbp vbc inp inn out tail vdd opamp_p $SIZES
 .control
 set noaskquit
 op

@@ -193,15 +193,17 @@ Mismatch
 --------
 
 ``make mismatch`` ran the linearity bench at tt with 32 fixed-seed mismatch samples (seeds 1
-to 32, extracted core, other blocks schematic). Sample 27 failed, because its filter deck's
-operating point logged a failed source stepping, which the log check refuses. Over the other
-31 samples the lowest output has a mean of 0.3241 V and a sigma of 20.9 mV, so its 3-sigma
-ends are 0.261 and 0.387 V. The highest output has a mean of 1.4045 V and a sigma of
-20.6 mV, with 3-sigma ends of 1.343 and 1.466 V. Both lie inside the 0.25 to 1.55 V window.
-The sigma of the lowest output is 0.58 mV (3.2 C) referred to the PTAT difference, and
-200 operating points of the front end (``make offset``) give 0.65 mV. Both are above the
-plan's 0.55 mV, so the code range of -10.4 to +9.1 C does not yet cover 3 sigma on the high
-side. The offset page gives the samples and the breakdown by block.
+to 32, extracted core, other blocks schematic). Samples 2, 25 and 26 failed, because their
+filter decks' operating points logged a failed source stepping, which the log check refuses.
+Over the other 29 samples the lowest output has a mean of 0.3283 V and a sigma of 20.4 mV,
+so its 3-sigma ends are 0.267 and 0.389 V. The highest output has a mean of 1.4101 V and a
+sigma of 19.8 mV, with 3-sigma ends of 1.351 and 1.470 V. Both lie inside the 0.25 to
+1.55 V window. The sigma of the lowest output is 0.57 mV (3.1 C) referred to the PTAT
+difference, above the plan's 0.55 mV, while the operating points of the front end
+(``make offset``) give 0.47 mV over 200 samples and 0.48 mV over 1000. At 3.1 C a sigma,
+the code range of -10.4 to +9.1 C covers about 3.3 sigma on the low side and 2.9 sigma on
+the high side. The offset page gives the samples, the breakdown by block and the spread of
+29-sample estimates.
 
 Transfer
 --------

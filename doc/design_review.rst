@@ -121,7 +121,8 @@ its bench and corner.
        stage's w 0.35 resistors, the opamp_n loads and the core mirror.
      - high
      - The op-amp load mirrors run at a lower gm/Id over a larger area (opamp_n pfet_01v8_lvt
-       w 34, l 20, opamp_p nfet_01v8_lvt w 16, l 6). Every ratio resistor of the amplifier
+       w 34, l 20, opamp_p nfet_01v8_lvt w 16, l 6). A3, whose loop is slow, runs opamp_p
+       with a mirror of w 40, l 15 and twice the pair area. Every ratio resistor of the amplifier
        and the VOCM divider is res_high_po_1p41, the VOFF taps res_high_po_2p85. The core
        mirror halves grew from w 4, l 8 to w 8, l 20, and its offset share fell from 0.27 to
        0.11 mV.

@@ -18,10 +18,13 @@ The offset arises in four places.
 
 The op-amp loads were the largest share in the first channel. They now run at a lower
 gm/Id over a larger area: the opamp_n mirror is pfet_01v8_lvt w 34, l 20 (w/l 1.7) and the
-opamp_p mirror is nfet_01v8_lvt w 16, l 6 (w/l 2.7). What remains in opamp_n is mostly its
-native pair, while in opamp_p the mirror still gives a little more than the pair. A larger mirror area was tried in opamp_p and cost too much phase margin in
-the filter, and a doubled native pair in opamp_n cost A1 and A2 about 28 degrees (see the
-design failure notes).
+opamp_p mirror is nfet_01v8_lvt at w/l 2.7. opamp_p takes the sizes of its pair and mirror as
+instance parameters. The filter op-amps and the VOFF follower keep the small sizes (pair
+w 40, l 8 and mirror w 16, l 6), because their loops cross over at 2.4 to 3.9 MHz, and a
+larger mirror or pair put a pole close to that. A3 runs a pair of w 80, l 8 and a mirror of
+w 40, l 15, since its loop crosses over near 0.3 MHz. What remains in opamp_n is mostly its
+native pair, and a doubled native pair cost A1 and A2 about 28 degrees (see the design
+failure notes).
 
 Resistor models
 ---------------
@@ -82,53 +85,153 @@ what is left of the total. The total gain is taken from the nominal run at 26 an
 
 .. list-table::
    :header-rows: 1
-   :widths: 30 20 20
+   :widths: 28 18 27 27
 
    * - source
      - first channel (mV)
-     - now (mV)
+     - A3 at the filter sizes (mV)
+     - A3 at its own sizes (mV)
    * - sensor core (mirror and pnp)
      - 0.26
-     - 0.13
+     - 0.13 / 0.13
+     - 0.13 / 0.13
    * - A1
      - 0.33
-     - 0.27
+     - 0.27 / 0.26
+     - 0.25 / 0.26
    * - A2
      - 0.40
-     - 0.26
+     - 0.26 / 0.27
+     - 0.26 / 0.27
    * - A3
      - 0.56
-     - 0.43
+     - 0.43 / 0.41
+     - 0.18 / 0.19
    * - VOFF follower
      - 0.22
-     - 0.15
+     - 0.15 / 0.16
+     - 0.18 / 0.16
    * - resistor networks
      - 0.54
-     - 0.14
+     - 0.14 / 0.14
+     - 0.14 / 0.14
    * - total
      - 0.95
-     - 0.65
+     - 0.65 / 0.63
+     - 0.47 / 0.48
 
-The first channel's column is from 40 samples, the new one from 200 samples (seeds 1 to
-200) of the present netlist, both on the schematic. The sigma of a 200-sample estimate is
-within about 5 % of the true value. The total is above the plan's 0.55 mV. A3 is now the
-largest share, and its load mirror cannot grow without the filter op-amps, which share the
-cell, losing phase margin.
+Every figure is from the schematic. The first channel's column is from 40 samples. The
+other two columns give 200 samples (seeds 1 to 200, ``make offset``) before the slash and
+1000 samples (seeds 1 to 1000, the same script with ``--samples 1000``) after it. The middle
+column is the netlist in which every opamp_p had the pair and mirror of the filter op-amps,
+and the last one is the present netlist. The total is 0.47 mV over 200 samples and 0.48 mV
+over 1000, within the plan's 0.55 mV.
+
+Giving the devices of opamp_p their sizes as expressions changed the order of the kit's
+mismatch draws, so seeds 1 to 200 gave other samples for every block, opamp_n and the core
+included. The unchanged circuit then read 0.58 mV in place of 0.65 mV. The two figures show
+how far a 200-sample total can move, which is why the 1000-sample runs are given as well.
+
+Sizes tried
+-----------
+
+The runs below are ``make offset``'s script at 100 samples (seeds 1 to 100, schematic)
+with the sizes given on the A3 and VOFF follower instances, and the stability bench at the
+corners named (extracted core, other blocks schematic). Pair sizes are the width of each of
+the four devices at l 8, mirror sizes w/l of xm3 and xm4. With both op-amps at the filter
+sizes these seeds give 0.405 mV for A3, 0.183 mV for the follower and 0.560 mV in total, and
+the margins are 84.6 degrees for A3 and 75.1 for the follower at tt, 62.2 for the follower
+at ff_hot.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 26 10 10 10 18
+
+   * - A3 pair, mirror
+     - follower pair, mirror
+     - A3 (mV)
+     - follower (mV)
+     - total (mV)
+     - margin (degrees)
+   * - 80, 16/6
+     - 80, 16/6
+     - 0.331
+     - 0.149
+     - 0.510
+     - follower 66.4 at tt, 55.6 at ff_hot (run with A3 at 80, 40/15)
+   * - 40, 32/12
+     - 40, 32/12
+     - 0.270
+     - 0.126
+     - 0.452
+     - follower 59.3 at tt (run with A3 at 80, 32/12)
+   * - 80, 40/15
+     - 40, 20/7.5
+     - 0.190
+     - 0.159
+     - 0.431
+     - follower 70.6 at tt, 57.8 at ff_hot
+   * - 80, 32/12
+     - 80, 32/12
+     - 0.209
+     - 0.097
+     - 0.423
+     - follower 55.8 at tt, A3 76.4 at tt
+   * - 80, 32/12
+     - 40, 16/6
+     - 0.209
+     - 0.183
+     - 0.450
+     - A3 76.4, 76.4 and 75.4 at tt, ss_cold and ff_hot
+   * - 80, 40/15
+     - 40, 16/6
+     - 0.190
+     - 0.183
+     - 0.441
+     - A3 74.3, 74.5 and 73.0
+   * - 80, 48/18
+     - 40, 16/6
+     - 0.179
+     - 0.183
+     - 0.436
+     - A3 72.0, 72.4 and 70.4
+   * - 100, 40/15
+     - 40, 16/6
+     - 0.175
+     - 0.183
+     - 0.438
+     - A3 71.8, 72.0 and 70.0
+   * - 120, 48/18
+     - 40, 16/6
+     - 0.153
+     - 0.183
+     - 0.431
+     - A3 67.0, 67.5 and 64.6
+
+The follower is a unity-gain loop that crosses over at 2.4 to 3.9 MHz, so every larger size
+took it below 60 degrees at tt or ff_hot, and it keeps the filter sizes (see the design
+failure notes). A3 has room to grow. A3 was given a pair of w 80, l 8 (1280 um2 a side) and
+a mirror of w 40, l 15 (600 um2), which keeps it above 73 degrees at every corner. Each
+larger step bought 0.01 to 0.04 mV of A3's share for 2 to 8 degrees.
 
 Mismatch run
 ------------
 
 ``make mismatch`` runs the linearity bench at tt with 32 mismatch samples (seeds 1 to 32,
-``-j`` from JOBS, 2 by default) outside CI and prints a table per sample from
+``-j`` from JOBS, 4 by default) outside CI and prints a table per sample from
 benches/blocks/mismatch_table.py. The input-referred offset is the sigma of the lowest
 output divided by the total gain, and in degrees the sigma of the lowest output divided by
 6.55 mV/C.
 
 The run below is ``make mismatch`` on the present netlist (linearity bench, tt, 32 samples,
-seeds 1 to 32, extracted sensor core, other blocks schematic). Sample 27 gave no figure: its
-filter deck logged 'source stepping failed', which the bench's log check refuses, so the
-statistics are over 31 samples. The nominal run of the same command gave 0.3297 V and
-1.4113 V, 1.0816 V of span and 0.136 C of nonlinearity.
+seeds 1 to 32, extracted sensor core, other blocks schematic). Samples 2, 25 and 26 gave no
+figure. Their filter decks logged 'source stepping failed', and sample 26 also failed its
+transient operating point, all of which the bench's log check refuses. These are the
+operating-point failures listed as R6 in the review of the first channel, and they met other
+seeds than before because the draws changed (see the offset breakdown). signoff then writes
+no sample values for the two mismatch rows, so mismatch_table.py stopped with '0 complete
+samples', and the figures below were read from the 29 samples' own logs. The nominal run of
+the same command gave 0.3297 V and 1.4114 V, 1.0817 V of span and 0.166 C of nonlinearity.
 
 .. list-table::
    :header-rows: 1
@@ -140,59 +243,72 @@ statistics are over 31 samples. The nominal run of the same command gave 0.3297 
      - mean - 3 sigma (V)
      - mean + 3 sigma (V)
    * - lowest output
-     - 0.3241
-     - 20.9
-     - 0.2613
-     - 0.3868
+     - 0.3283
+     - 20.4
+     - 0.2672
+     - 0.3894
    * - highest output
-     - 1.4045
-     - 20.6
-     - 1.3428
-     - 1.4663
+     - 1.4101
+     - 19.8
+     - 1.3505
+     - 1.4696
 
 Both three-sigma ends lie inside the 0.25 to 1.55 V window. The extreme samples are
-0.2764 V (seed 29) and 1.4426 V (seed 12). The sigma of the lowest output gives an
-input-referred offset of 0.58 mV, or 3.2 C, against 0.92 mV (5.1 C) in the first channel,
-and the operating-point breakdown gives 0.65 mV over 200 samples. Both miss the plan's
-0.55 mV, so the code range of -10.4 to +9.1 C covers about 3 sigma on the low side but not
-on the high side. The largest nonlinearity of a sample is 0.274 C (seed 26).
+0.2831 V (seed 17) and 1.4433 V (seed 7), and the largest nonlinearity of a sample is
+0.247 C (seed 14). The sigma of the lowest output gives an input-referred offset of 0.57 mV,
+or 3.1 C, against 0.58 mV (3.2 C) before A3 took its own sizes and 0.92 mV (5.1 C) in the
+first channel. This is above the plan's 0.55 mV, while the operating-point breakdown gives
+0.47 mV over 200 samples and 0.48 mV over 1000.
+
+The two benches differ mostly by sampling. In these 29 samples the amplifier's DC output at
+-40 C has a sigma of 19.6 mV, and the filter adds 2.4 mV of its own offset. The
+operating-point script run at -40 C gives 16.7 mV over 200 samples. Split into 34 sets of
+29 samples, the 1000 operating points give totals from 0.32 to 0.63 mV, with a median of
+0.48 mV, and 2 of the 34 sets reach 0.57 mV. Both benches draw their samples from the same
+seeds but in different netlists, so their samples differ. The code range of -10.4 to +9.1 C
+covers about 3.3 sigma on the low side and 2.9 sigma on the high side at 3.1 C a sigma.
+
+The nominal nonlinearity at tt moved from 0.136 to 0.166 C. The amplifier's DC output moved
+by at most 0.12 mV (at 125 C), and the filter's settled points at 1.2 V moved by up to
+0.24 mV although the filter deck holds no A3, which is the clocked decks' numerical noise
+described in the review of the first channel (R3).
 
 .. csv-table:: Lowest and highest output per sample (V)
    :header: sample, lowest, highest
    :widths: 10, 15, 15
 
-   1, 0.3370, 1.4173
-   2, 0.2815, 1.3706
-   3, 0.3066, 1.3857
-   4, 0.3414, 1.4160
-   5, 0.3010, 1.3780
-   6, 0.3327, 1.4111
-   7, 0.3117, 1.3890
-   8, 0.3260, 1.3975
-   9, 0.3645, 1.4333
-   10, 0.3096, 1.3921
-   11, 0.3035, 1.3786
-   12, 0.3543, 1.4426
-   13, 0.3254, 1.3870
-   14, 0.3437, 1.4271
-   15, 0.3139, 1.4017
-   16, 0.3430, 1.4217
-   17, 0.3283, 1.3988
-   18, 0.3282, 1.4060
-   19, 0.3233, 1.4074
-   20, 0.3337, 1.4118
-   21, 0.3037, 1.3922
-   22, 0.3576, 1.4398
-   23, 0.3280, 1.4096
-   24, 0.3234, 1.4077
-   25, 0.3202, 1.4006
-   26, 0.3519, 1.4367
-   27, no figure, no figure
-   28, 0.3252, 1.4097
-   29, 0.2764, 1.3573
-   30, 0.3171, 1.4013
-   31, 0.3376, 1.4261
-   32, 0.2963, 1.3865
+   1, 0.3057, 1.3953
+   2, no figure, no figure
+   3, 0.3447, 1.4155
+   4, 0.3216, 1.4057
+   5, 0.3102, 1.3975
+   6, 0.3466, 1.4352
+   7, 0.3593, 1.4433
+   8, 0.3557, 1.4277
+   9, 0.3438, 1.4114
+   10, 0.3042, 1.3939
+   11, 0.3378, 1.4128
+   12, 0.2948, 1.3849
+   13, 0.3163, 1.3938
+   14, 0.3306, 1.4230
+   15, 0.3051, 1.3860
+   16, 0.3350, 1.4175
+   17, 0.2831, 1.3619
+   18, 0.3256, 1.4152
+   19, 0.3465, 1.4365
+   20, 0.3068, 1.3837
+   21, 0.3299, 1.4152
+   22, 0.3318, 1.4121
+   23, 0.3320, 1.4241
+   24, 0.3368, 1.4262
+   25, no figure, no figure
+   26, no figure, no figure
+   27, 0.3473, 1.4289
+   28, 0.3370, 1.4116
+   29, 0.3573, 1.4367
+   30, 0.3345, 1.4083
+   31, 0.2951, 1.3743
+   32, 0.3457, 1.4141
 
 Headroom
 --------
@@ -229,7 +345,7 @@ netlist (schematic).
      - none
    * - ss, -40 C, 1.62 V, low passives
      - A1 xm3
-     - 54
+     - 53
      - none
    * - ff, 125 C, 1.62 V, high passives
      - A2 xm3c
@@ -237,14 +353,15 @@ netlist (schematic).
      - none
    * - ff, 125 C, 1.62 V, low passives
      - A3 xm4c
-     - 57
+     - 58
      - none
    * - ss, 125 C, 1.62 V, high passives
      - A1 xm3
      - 64
      - none
 
-Every op-amp device keeps at least 53 mV at every corner and crossing. The bias copies
+Every op-amp device keeps at least 53 mV at every corner and crossing. A3's larger mirror
+keeps at least 74 mV on xm3 and xm4 (ff_hot), 1 mV less than at the filter sizes. The bias copies
 (xmb_a, xmb_b with xmbc_a, xmbc_b) are built of the core mirror's own halves (w 8, l 20 and
 w 12, l 1), so they carry the core's 2 uA at the core's margins, at least 72 mV on the
 halves over -40 to 125 C. The core's devices keep at least 70 mV (sensor core page).
@@ -262,7 +379,10 @@ The stability bench passes at every corner and crossing with no failure line in 
 The lowest margin is that of filter op-amp B in phase 1: 66.2 degrees at tt, 72.5 at
 ss_cold and 56.8 at ff_hot (``signoff run signoff/pitmon.toml``, extracted core, other
 blocks schematic), and 56.5 at ff, 125 C, 1.62 V with low passives (crossing record). Every
-other loop is above 60 degrees at every corner. Filter op-amp B stays under 60 degrees at
+other loop is above 60 degrees at every corner. A3 keeps 72.9 to 74.5 degrees at tt,
+ss_cold and ff_hot and 73.2 to 74.5 at the four crossings with its larger pair and mirror,
+against about 85 degrees at the filter sizes (stability bench, extracted core, other blocks
+schematic). Filter op-amp B stays under 60 degrees at
 the fast, hot corners, because a larger Miller capacitor or a faster second stage would cost
 settling time within the phase or supply current, and was not taken.
 

@@ -130,11 +130,42 @@ saturation down to 0.15 V at ff, 125 C. The load is a low-voltage cascoded NMOS 
 whose cascode gates sit on the NMOS bias diode (nbn). That diode is w/l 0.5, so the mirror
 devices keep about 0.22 V under their cascodes. The tail and the second-stage load take
 their gate from a PMOS diode (vbt) that follows VDD, and the second stage is an NMOS
-common-source device referenced to VSS. The mirror is w/l 2.7 at l 6. A lower w/l raised
-the pair's drains and cut the input range at ff, 125 C, and a larger area put the mirror's
-pole close enough to the filter loops' crossover to cost them 7 to 10 degrees. Supply ripple therefore moves the tail and the load
+common-source device referenced to VSS. Supply ripple therefore moves the tail and the load
 together with VDD, which is where the cell's supply rejection comes from. The second-stage
 load runs in weak inversion at l 8 to hold its output resistance near the top rail.
+
+The mirror is kept at w/l 2.7, because a lower w/l raised the pair's drains and cut the
+input range at ff, 125 C. The sizes of the mirror and the pair are instance parameters,
+since the loops that the cell closes differ about tenfold in speed. The filter integrators and
+the VOFF follower cross over at 2.4 to 3.9 MHz, where a larger mirror or pair costs them
+phase margin (7 to 10 degrees for a mirror of w 20, l 10 in the filter), so they use the
+defaults. A3 crosses over near 0.3 MHz and takes twice the pair area and six times the
+mirror area for a lower offset.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 12 12 46
+
+   * - parameter
+     - default
+     - A3
+     - sets
+   * - pair_width
+     - 40
+     - 80
+     - width of each of the four input devices (xm1_a to xm2_b)
+   * - pair_length
+     - 8
+     - 8
+     - their length
+   * - mirror_width
+     - 16
+     - 40
+     - width of xm3 and xm4
+   * - mirror_length
+     - 6
+     - 15
+     - their length
 
 .. list-table::
    :header-rows: 1
@@ -167,12 +198,12 @@ load runs in weak inversion at l 8 to hold its output resistance near the top ra
      - tail
    * - xm1_a, xm1_b, xm2_a, xm2_b
      - pfet_01v8_lvt
-     - 40/8, two in parallel per side
+     - pair_width/pair_length, two in parallel per side
      - 4 uA
-     - input pair, 640 um2 per side
+     - input pair, 640 um2 per side by default
    * - xm3, xm4
      - nfet_01v8_lvt
-     - 16/6
+     - mirror_width/mirror_length
      - 4 uA
      - mirror
    * - xm3c, xm4c
@@ -201,9 +232,9 @@ load runs in weak inversion at l 8 to hold its output resistance near the top ra
      -
      - Miller capacitor, 2.2 pF
 
-The offset of A3 in place is 0.93 mV sigma and that of the VOFF follower 1.07 mV (offset
-breakdown at tt, 200 samples, schematic), against 1.38 and 1.34 mV with the first mirror
-(w 16, l 4). The pair (640 um2 per side) gives about 0.5 mV of it.
+The offset of A3 in place is 0.47 mV sigma at its own sizes, against 1.02 mV at the
+defaults, and that of the VOFF follower is 0.96 mV (offset breakdown at tt, 1000 samples,
+schematic). The first mirror (w 16, l 4) gave 1.38 and 1.34 mV.
 
 Block decks
 -----------
@@ -217,7 +248,9 @@ source to INN, Rf 75 kohm to OUT) and loads OUT with A3's 50 kohm input in serie
 54 kohm Thevenin resistance of A3's input node, returned to 0.09 V, and 0.5 pF.
 opamp_p_range uses an inverting 500 kohm / 500 kohm network with 2 pF. In both decks the
 AC drive is on the set source and the open-loop gain is v(OUT)/(v(INP) - v(INN)) at 10 Hz
-and 1 MHz.
+and 1 MHz. ``make opamps`` runs opamp_p_range at the default sizes and again at those of
+A3, which it reads from the amplifier's netlist. benches/blocks/run puts them in place of
+$SIZES on the cell's instance line.
 
 The input range is swept with the output held at 0.6 V (opamp_n) or 0.9 V (opamp_p). It is
 the window around the best point where the 10 Hz gain is at least 80 dB and the 1 MHz gain,
@@ -325,6 +358,30 @@ decks at tt, 27 C, 1.8 V. The input sweep spans 0.10 to 1.20 V for opamp_n and 0
      - 0.05 to 1.125 V, 84.5 dB, 0.15 to 1.65 V
      -
      - schematic
+   * - opamp_p_range, A3 sizes
+     - ss, -40 C, 1.62 V
+     - icmr, gain_db_min, swing
+     - 0.05 to 0.80 V, 86.3 dB, 0.10 to 1.50 V
+     - 0.30, 0.63 V, 80 dB
+     - schematic
+   * - opamp_p_range, A3 sizes
+     - ff, 125 C, 1.62 V
+     - icmr, gain_db_min, swing
+     - 0.175 to 1.15 V, 78.6 dB, 0.15 to 1.45 V
+     - 0.30, 0.63 V
+     - schematic
+   * - opamp_p_range, A3 sizes
+     - ss, 125 C, 1.62 V
+     - gain_db_top, swing
+     - 80.7 dB, 0.15 to 1.45 V
+     - 80 dB at 1.47 V
+     - schematic
+   * - opamp_p_range, A3 sizes
+     - tt, 27 C, 1.8 V
+     - icmr, gain_db_min, swing
+     - 0.05 to 1.15 V, 84.0 dB, 0.15 to 1.65 V
+     -
+     - schematic
    * - opamp_p_psrr
      - tt, 27 C, 1.8 V
      - psrr_1mhz_db
@@ -356,8 +413,9 @@ both crossings, short of the 0.85 V aim but above the 0.822 V that E1 reaches at
 which is the lowest level of A2's output (0.295 V at ff_hot). Both follow from the
 strongly inverted load mirror (see the design failure notes). Every other aim is met at the
 crossings it applies to. The 80 dB gain at VDD - 0.15 V is required at ss,
-125 C, 1.62 V only. At ff, 125 C, 1.62 V opamp_p gives 78.4 dB at 1.47 V, below 80 dB, and
-keeps 80 dB up to 1.45 V, which is above the 1.41 V that OUT reaches.
+125 C, 1.62 V only. At ff, 125 C, 1.62 V opamp_p gives 78.4 dB at 1.47 V (78.6 dB at A3's
+sizes), below 80 dB, and keeps 80 dB up to 1.45 V, which is above the 1.41 V that OUT
+reaches. A3's sizes move the input range and the swing by at most one grid step.
 
 Supply current, loop gain and bandwidth were checked in hand runs with scratch decks that
 are not part of the project, on the first sizes of the cells, and were not rerun after the

@@ -24,5 +24,14 @@ A larger nulling resistor (20 kohm instead of 14.7 kohm) was tried to gain phase
 filter's crossover. It took the A op-amp of the filter to 34.6 degrees in phase 2 at tt, so
 it was dropped.
 
-The opamp_p mirror is now w 16, l 6 and both pairs keep their first size. The offset that
-this leaves is in the offset page, and the phase margins in its stability table.
+Once opamp_p took its pair and mirror sizes as instance parameters, larger sizes were tried
+on the VOFF follower alone. The follower is a unity-gain loop and crosses over at 2.4 to
+3.9 MHz, as fast as the filter loops. A pair of w 80 per device took it from 75.1 to 66.4
+degrees at tt and from 62.2 to 55.6 at ff_hot. A mirror of w 20, l 7.5 gave 70.6 and 57.8,
+a mirror of w 32, l 12 gave 59.3 at tt, and both together 55.8 at tt (stability bench,
+extracted core, other blocks schematic). The follower's input-referred share fell from
+0.18 mV by 0.02 to 0.09 mV (offset breakdown at tt, 100 samples, schematic).
+
+The filter op-amps and the VOFF follower keep the pair of w 40, l 8 and the mirror of w 16,
+l 6. Only A3, whose loop crosses over near 0.3 MHz, takes a larger pair and mirror. The
+offset that this leaves is in the offset page, with the sizes tried and their margins.

@@ -223,8 +223,9 @@ benches/blocks/mismatch_table.py. The input-referred offset is the sigma of the 
 output divided by the total gain, and in degrees the sigma of the lowest output divided by
 6.55 mV/C.
 
-The run below is ``make mismatch`` on the present netlist (linearity bench, tt, 32 samples,
-seeds 1 to 32, extracted sensor core, other blocks schematic). Samples 2, 25 and 26 gave no
+The run below is ``make mismatch`` on the present circuits but with the operating-point
+starts that preceded direct convergence (linearity bench, tt, 32 samples, seeds 1 to 32,
+extracted sensor core, other blocks schematic). It is to be repeated on the present benches. Samples 2, 25 and 26 gave no
 figure. Their filter decks logged 'source stepping failed', and sample 26 also failed its
 transient operating point, all of which the bench's log check refuses. These are the
 operating-point failures listed as R6 in the review of the first channel, and they met other

@@ -41,16 +41,16 @@ landing, and signoff/pending lists every row and part that is not met or not bui
 
 | row | bench | limit | tt figure |
 |---|---|---|---|
-| nonlinearity | linearity | at most 0.75 C | 0.136 C |
+| nonlinearity | linearity | at most 0.75 C | 0.124 C |
 | output_low | linearity | at least 0.25 V | 0.3297 V |
-| output_high | linearity | at most 1.55 V | 1.4113 V |
-| output_span | linearity | at least 1.0 V | 1.0816 V |
-| ina_nonlinearity | ina | at most 0.1 % | 0.00025 % |
-| noise (estimate) | noise | at most 0.1 C rms | 0.061 C rms |
-| supply_ripple | ripple | at most 0.25 C | 0.052 C |
+| output_high | linearity | at most 1.55 V | 1.4115 V |
+| output_span | linearity | at least 1.0 V | 1.0818 V |
+| ina_nonlinearity | ina | at most 0.1 % | 0.00026 % |
+| noise (estimate) | noise | at most 0.1 C rms | 0.060 C rms |
+| supply_ripple | ripple | at most 0.25 C | 0.043 C |
 | pm_* (nine loops) | stability | at least 55 deg | 66.2 deg (filter op-amp B, phase 1) |
 | supply_current | power | at most 350 uA | 233.7 uA |
-| reading_typical | channel at -40, 27, 125 C | at most 2.0 C | 0.04, 0.13, 0.05 |
+| reading_typical | channel at -40, 27, 125 C | at most 2.0 C | 0.04, 0.13, 0.06 |
 | core_nonlinearity (sensor_core, extracted) | core | at most 0.4 C | 0.159 C |
 
 The noise figure is an estimate: ngspice has no periodic noise analysis, so it adds a

@@ -49,7 +49,8 @@ Each bench now starts its operating points so that the direct iteration converge
 ===================================  ======================================================
 bench                                start
 ===================================  ======================================================
-ina, noise, linearity DC, stability  a power-up run seeds the nodesets
+ina, noise, linearity DC             a power-up run seeds the nodesets
+stability                            source stepping, gmin stepping off (see below)
 linearity filter                     design levels
 ripple                               a power-up run of the quiet channel, and design levels
 channel, power                       itl1 500
@@ -130,3 +131,16 @@ CPU time at tt (one thread, ``signoff sim``) fell from 60 to 4.9 s for the ina b
 24 to 7.3 s for the stability bench and from about 43 to 5 s for the linearity DC deck. The
 ripple runs take about 10 % longer for the power-up, and the channel, power, noise, core and
 linearity filter runs are unchanged.
+
+Stability deck under the compensation fault
+-------------------------------------------
+
+The stability deck was seeded in the same way, from a 1 ms power-up in each phase, and
+converged directly at every corner and at the crossing. Under the planted compensation
+fault (opamp_p's Miller capacitor at a tenth) the filter op-amps oscillate through the
+power-up, its last point is no operating point, and at ff_hot every analysis of the faulted
+run printed 'Dynamic gmin stepping failed'. The fault run then had no figure at ff_hot and
+signoff could not count the fault as caught, although pm_filter2_phase2 fell to -27 and
+-33 degrees at tt and ss_cold. The stability deck is back on gminsteps=0 with source
+stepping until its start no longer depends on the loop being stable.
+

@@ -9,8 +9,10 @@ MAGIC ?= magic
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUT := build/layout/sensor_core.mag
 PYTHON_EXE ?= python3
+TOLERANCE := build/tolerance
+TOLERANCE_JOBS ?= 2
 
-.PHONY: all test pytest signoff pending channel ramp blocks opamps clocks filter codes crossings mismatch offset headroom core-headroom lock clean layout layout-png
+.PHONY: all test pytest signoff pending channel ramp blocks opamps clocks filter codes crossings mismatch offset headroom core-headroom tolerance lock clean layout layout-png
 
 all: test
 
@@ -95,6 +97,26 @@ offset:
 
 headroom: core-headroom
 	$(PYTHON) benches/blocks/headroom.py --jobs $(JOBS) --out build/blocks/headroom
+
+# outside ci: the clocked benches at tt (ripple at ff_hot, 1.62 V) as they stand, with every step
+# halved and with a tenth of the reltol
+tolerance: layout
+	@mkdir -p $(TOLERANCE)
+	@for deck in channel ripple power linearity_filter; do \
+	  for change in half_step tenth_reltol; do \
+	    $(PYTHON) benches/tolerance_variant.py $$change benches/$$deck.sp $(TOLERANCE)/$${deck}_$$change.sp || exit 1; \
+	  done; \
+	done
+	@status=0; for run in "linearity tt" "power tt" "ripple ff_hot vdd=1.62" "channel tt temp=27,125"; do \
+	  set -- $$run; \
+	  for variant in "" _half_step _tenth_reltol; do \
+	    echo "== $$1$$variant at $$2 $$3"; \
+	    /usr/bin/time -f "cpu time of the runs, s: %U user, %S system" \
+	      $(SIGNOFF) sim signoff/tolerance/pitmon.toml $$1$$variant --corner $$2 $${3:+--at $$3} --samples 0 \
+	      -j $(TOLERANCE_JOBS) --out $(TOLERANCE)/$$1$$variant > $(TOLERANCE)/$$1$$variant.txt 2>&1 || status=1; \
+	    grep -v "^row \|^Not a sign-off" $(TOLERANCE)/$$1$$variant.txt; \
+	  done; \
+	done; exit $$status
 
 clean:
 	rm -rf build

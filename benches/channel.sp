@@ -34,9 +34,8 @@ rdie die 0 1meg
 * switch is off and the switched plates are held only by junction leakage
 .options itl1=500
 
-* the settled level rests on reltol, not on the step, so the truncation tolerance is
-* raised to cut the cpu time by two thirds
-.options klu method=gear reltol=1e-4 trtol=100
+* tight reltol keeps each time point's newton error out of the settled level, loose trtol the cpu time
+.options klu method=gear reltol=1e-6 trtol=1e4
 
 .control
 save v(out) v(die)

@@ -1,3 +1,4 @@
+import argparse
 import os
 import re
 import subprocess
@@ -14,8 +15,8 @@ from linearity_post import measure  # noqa: E402
 from simulator import SPICEINIT, failures  # noqa: E402
 
 DECKS = {
-    "dc": ("linearity_dc.sp", [ROOT / "circuits" / "ina.spice"]),
-    "filter": ("linearity_filter.sp", []),
+    "dc": ("benches/linearity_dc.sp", [ROOT / "circuits" / "ina.spice"]),
+    "filter": ("benches/linearity_filter.sp", []),
 }
 SAMPLE = re.compile(r"^filter_sample\s+(\S+)\s+(low|high)\s+(\S+)\s+(\S+)\s+(\S+)\s*$", re.MULTILINE)
 
@@ -33,7 +34,7 @@ class BenchError(Exception):
 
 def run_deck(folder, header, netlist, name):
     source, parents = DECKS[name]
-    lines = (ROOT / "benches" / source).read_text().splitlines()
+    lines = (ROOT / source).read_text().splitlines()
     includes = [f".include {header}", f".include {netlist}", *(f".include {path}" for path in parents)]
     (folder / f"{name}.sp").write_text("\n".join([lines[0], *includes, *lines[1:]]) + "\n")
     log = open(folder / f"{name}.log", "w")
@@ -57,8 +58,8 @@ def check(folder, name, process):
 # the samples rather than read from the last ones.
 def settled_points(text):
     groups = {}
-    for temperature, level, period, vin, vout in SAMPLE.findall(text):
-        groups.setdefault((temperature, level), []).append((float(period), float(vin), float(vout)))
+    for temperature, level, period, vin, error in SAMPLE.findall(text):
+        groups.setdefault((temperature, level), []).append((float(period), float(vin), float(vin) + float(error)))
     points = []
     for (temperature, level), rows in groups.items():
         period, vin, vout = np.array(rows).T
@@ -77,6 +78,12 @@ def settled_points(text):
 
 
 def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--filter-deck", help="variant of the filter deck, from the project's root")
+    arguments = parser.parse_args()
+    if arguments.filter_deck:
+        DECKS["filter"] = (arguments.filter_deck, [])
+
     folder = Path(os.environ["SIGNOFF_DIR"])
     header = os.environ["SIGNOFF_HEADER"]
     netlist = os.environ["SIGNOFF_NETLIST"]

@@ -61,7 +61,10 @@ radc_high OUT_HIGH 0 10meg
 .nodeset v(xdac.xbuf.o1)=0.5 v(xlow.xamp_a.nd)=0.55 v(xlow.xamp_a.o1)=0.5 v(xlow.xamp_b.nd)=0.55 v(xlow.xamp_b.o1)=0.5
 .nodeset v(xhigh.xamp_a.nd)=0.55 v(xhigh.xamp_a.o1)=0.5 v(xhigh.xamp_b.nd)=0.55 v(xhigh.xamp_b.o1)=0.5
 
-.options klu method=gear reltol=1e-4
+.options klu method=gear
+
+* tight reltol keeps each time point's newton error out of the settled level, loose trtol the cpu time
+.options reltol=1e-6 trtol=700
 
 .control
 save v(vag) v(in_low) v(in_high) v(out_low) v(out_high)
@@ -85,17 +88,20 @@ foreach temperature 27 -40 125
   reset
   option temp=$temperature
 
-  * adc samples of every period after the first two; the script fits the settled level
+  * adc samples of every period after the first two, each output less its input because echo
+  * keeps six digits; the script fits the settled level
   tran 3.90625u 101.5625u
+  let error_low = v(out_low) - v(in_low)
+  let error_high = v(out_high) - v(in_high)
   let k = 2
   while k < 26
     let sample_time = 1.953125u + k*3.90625u - 100n
     meas tran in_low_k find v(in_low) at=$&sample_time
-    meas tran out_low_k find v(out_low) at=$&sample_time
+    meas tran error_low_k find error_low at=$&sample_time
     meas tran in_high_k find v(in_high) at=$&sample_time
-    meas tran out_high_k find v(out_high) at=$&sample_time
-    echo "filter_sample $temperature low $&k $&in_low_k $&out_low_k"
-    echo "filter_sample $temperature high $&k $&in_high_k $&out_high_k"
+    meas tran error_high_k find error_high at=$&sample_time
+    echo "filter_sample $temperature low $&k $&in_low_k $&error_low_k"
+    echo "filter_sample $temperature high $&k $&in_high_k $&error_high_k"
     let k = k + 1
   end
 end

@@ -11,10 +11,10 @@ bench = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(bench)
 
 LOG = """Doing analysis at TEMP = 27.000000 and TNOM = 27.000000
-filter_sample 27 low 2 0.5 0.501839
-filter_sample 27 high 2 1.2 1.20284
+filter_sample 27 low 2 0.5 0.00183901
+filter_sample 27 high 2 1.2 0.00284012
 in_low_k            =  5.000000e-01
-filter_sample -40 low 2 0.5 0.500835
+filter_sample -40 low 2 0.5 0.000835227
 """
 
 
@@ -47,7 +47,7 @@ def sample_log(settled, amplitude, periods=range(2, 26), temperature="27", level
         decay = abs(bench.POLE) ** period
         angle = np.angle(bench.POLE) * period
         vout = settled + amplitude * decay * (np.cos(angle) - 0.4 * np.sin(angle))
-        lines.append(f"filter_sample {temperature} {level} {period} {vin} {vout:.9f}")
+        lines.append(f"filter_sample {temperature} {level} {period} {vin} {vout - vin:.9f}")
     return "\n".join(lines) + "\n"
 
 
@@ -60,7 +60,7 @@ def test_settled_level_is_fitted_through_the_decay():
 
 def test_samples_off_the_decay_fail():
     lines = sample_log(0.5, 0.0).splitlines()
-    text = "\n".join(line[:-11] + (" 0.500100000" if index % 2 else " 0.499900000")
+    text = "\n".join(line[:-11] + (" 0.000100000" if index % 2 else " -0.000100000")
                      for index, line in enumerate(lines)) + "\n"
     with pytest.raises(bench.BenchError, match="uV rms"):
         bench.settled_points(text)

@@ -11,8 +11,13 @@ LAYOUT := build/layout/sensor_core.mag
 PYTHON_EXE ?= python3
 TOLERANCE := build/tolerance
 TOLERANCE_JOBS ?= 2
+TOLERANCE_BENCHES := linearity power ripple channel
+TOLERANCE_AT_linearity := --corner tt
+TOLERANCE_AT_power := --corner tt
+TOLERANCE_AT_ripple := --corner ff_hot --at vdd=1.62
+TOLERANCE_AT_channel := --corner tt --at temp=27,125
 
-.PHONY: all test pytest signoff pending channel ramp blocks opamps clocks filter codes crossings mismatch offset headroom core-headroom tolerance lock clean layout layout-png
+.PHONY: all test pytest signoff pending channel ramp blocks opamps clocks filter codes crossings mismatch offset headroom core-headroom tolerance tolerance-decks $(addprefix tolerance-,$(TOLERANCE_BENCHES)) lock clean layout layout-png
 
 all: test
 
@@ -99,23 +104,24 @@ headroom: core-headroom
 	$(PYTHON) benches/blocks/headroom.py --jobs $(JOBS) --out build/blocks/headroom
 
 # outside ci: the clocked benches at tt (ripple at ff_hot, 1.62 V) as they stand, with every step
-# halved and with a tenth of the reltol
-tolerance: layout
+# halved and with a tenth of the reltol; make -k tolerance runs them all even if one fails
+tolerance: $(addprefix tolerance-,$(TOLERANCE_BENCHES))
+
+tolerance-decks:
 	@mkdir -p $(TOLERANCE)
 	@for deck in channel ripple power linearity_filter; do \
 	  for change in half_step tenth_reltol; do \
 	    $(PYTHON) benches/tolerance_variant.py $$change benches/$$deck.sp $(TOLERANCE)/$${deck}_$$change.sp || exit 1; \
 	  done; \
 	done
-	@status=0; for run in "linearity tt" "power tt" "ripple ff_hot vdd=1.62" "channel tt temp=27,125"; do \
-	  set -- $$run; \
-	  for variant in "" _half_step _tenth_reltol; do \
-	    echo "== $$1$$variant at $$2 $$3"; \
-	    /usr/bin/time -f "cpu time of the runs, s: %U user, %S system" \
-	      $(SIGNOFF) sim signoff/tolerance/pitmon.toml $$1$$variant --corner $$2 $${3:+--at $$3} --samples 0 \
-	      -j $(TOLERANCE_JOBS) --out $(TOLERANCE)/$$1$$variant > $(TOLERANCE)/$$1$$variant.txt 2>&1 || status=1; \
-	    grep -v "^row \|^Not a sign-off" $(TOLERANCE)/$$1$$variant.txt; \
-	  done; \
+
+$(addprefix tolerance-,$(TOLERANCE_BENCHES)): tolerance-%: layout tolerance-decks
+	@status=0; for variant in "" _half_step _tenth_reltol; do \
+	  echo "== $*$$variant $(TOLERANCE_AT_$*)"; \
+	  /usr/bin/time -f "cpu time of the runs, s: %U user, %S system" \
+	    $(SIGNOFF) sim signoff/tolerance/pitmon.toml $*$$variant $(TOLERANCE_AT_$*) --samples 0 \
+	    -j $(TOLERANCE_JOBS) --out $(TOLERANCE)/$*$$variant > $(TOLERANCE)/$*$$variant.txt 2>&1 || status=1; \
+	  grep -v "^row \|^Not a sign-off" $(TOLERANCE)/$*$$variant.txt; \
 	done; exit $$status
 
 clean:

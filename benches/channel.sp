@@ -35,7 +35,7 @@ rdie die 0 1meg
 .options itl1=500
 
 * tight reltol keeps each time point's newton error out of the settled level, loose trtol the cpu time
-.options klu method=gear reltol=1e-5 trtol=1e3
+.options klu method=gear reltol=1e-6 trtol=1e4
 
 .control
 save v(out) v(die)

@@ -64,7 +64,7 @@ radc_high OUT_HIGH 0 10meg
 .options klu method=gear
 
 * tight reltol keeps each time point's newton error out of the settled level, loose trtol the cpu time
-.options reltol=1e-5 trtol=700
+.options reltol=1e-6 trtol=700
 
 .control
 save v(vag) v(in_low) v(in_high) v(out_low) v(out_high)

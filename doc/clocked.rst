@@ -2,13 +2,13 @@ Clocked testbenches
 ===================
 
 Six decks run the switched-capacitor filter with its clock generator: the channel, ripple,
-power and linearity filter decks, and the block decks clock_phases.sp and filter_response.sp.
-A seventh, supply_ramp.sp, takes the channel through a 1 ms supply ramp (``make ramp``). Every
-one integrates with method=gear, because the trapezoidal rule rings on the switch edges. The
-channel, the linearity filter and the filter block decks read a settled level and run at
-reltol 1e-4. The others keep the default reltol. The channel, ripple and linearity filter
-decks use the KLU solver, which took 14 % less CPU time than the default solver in a 0.2 ms
-channel run at tt.
+power and linearity filter decks, and the block decks clock_phases.sp and
+filter_response.sp. A seventh, supply_ramp.sp, takes the channel through a 1 ms supply ramp
+(``make ramp``). Every one integrates with method=gear, because the trapezoidal rule rings
+on the switch edges. The channel and linearity filter decks read a settled level and run at
+reltol 1e-6 (Tolerances below), and the filter block deck reads one at reltol 1e-4. The
+others keep the default reltol. The channel, ripple and linearity filter decks use the KLU
+solver, which took 14 % less CPU time than the default solver in a 0.2 ms channel run at tt.
 
 Sampling instant
 ----------------
@@ -42,40 +42,104 @@ last 0.5 ms.
 Tolerances
 ----------
 
-The settled gain of the filter still moves with reltol under gear. Fitted to 0.1 ms of
-samples of the linearity filter deck at tt, 27 C (schematic, inputs 0.5 and 1.2 V), it is
+The settled level of the filter is set by the tolerance of the Newton iteration, not by the
+truncation error. It behaves as a charge left at every time point within the Newton
+tolerance and summed by the integrators: it grows with the number of time points in a clock
+period, it shrinks as reltol is tightened, and it also shrinks when only vntol is tightened,
+which enters the Newton test and not the truncation error. The linearity filter deck was run
+at tt, 27 C alone (extracted sensor core, other blocks schematic) with the settings below.
+OUT is the fitted transfer at a 1.41 V input, where OUT reads 125 C, and the points are the
+time points of the 0.1 ms run that the fit reads.
 
-==========  ============  ====================
-reltol      settled gain  OUT at 1.2 V input
-==========  ============  ====================
-1e-3        1.0032        1.2021 V
-1e-4        1.0015        1.2009 V
-1e-5        1.0004        1.2001 V
-==========  ============  ====================
+======  =====  =====  ======  =========  =====
+reltol  vntol  trtol  points  OUT V      CPU s
+======  =====  =====  ======  =========  =====
+1e-4    1e-6   7      18607   1.410839   70
+1e-5    1e-6   7      39439   1.410172   137
+1e-5    1e-6   70     18654   1.409874   74
+1e-5    1e-6   700    5721    1.409683   37
+1e-5    1e-6   7000   1294    1.409261   11
+1e-6    1e-6   7      84172   1.409894   256
+1e-6    1e-6   70     39263   1.409886   144
+1e-6    1e-6   700    18437   1.409700   78
+1e-6    1e-8   7      84212   1.409790   275
+1e-6    1e-8   700    18284   1.409660   81
+1e-7    1e-6   7      177136  1.409712   490
+1e-7    1e-6   70     82356   1.409714   276
+1e-7    1e-6   700    37823   1.409637   142
+1e-7    1e-8   700    37864   1.409635   155
+======  =====  =====  ======  =========  =====
 
-The 1e-3 and 1e-4 rows come from 0.4 ms scratch runs and from the bench deck, the 1e-5 row
-from the bench deck at 27 C alone. The figure has not converged at 1e-4, the setting of the
-channel and linearity benches, and a gain error of 0.1 % moves OUT by about 0.8 mV (0.13 C)
-at 125 C. The two benches share the error, so their agreement below does not show that
-either reads the true figure. The earlier channel bench (trapezoidal, reltol 1e-3, mean over
-whole periods) read 0.76886 V at tt, 27 C, 0.56 mV above the present one (0.76831 V).
+The reltol 1e-7 runs lie between 1.40964 and 1.40971 V (0.012 C apart), which is taken as
+the converged figure. The former setting of the deck (reltol 1e-4, trtol 7) read 1.2 mV
+(0.18 C) high, and at -40 C its gain was 1.0028 against 1.0000, 2.2 mV high at a 1.2 V input.
+Too few points fail the other way: at trtol 7000 (1294 points) the truncation error takes
+over and OUT reads 0.4 mV low. These runs were made before the deck started its operating
+points from design levels (Operating points below), which moved both inputs' fitted levels
+by 0.07 mV and left the gain as it was. A 1 ms run at reltol 1e-5 (trtol 7) settled to
+within 6e-6 of the gain fitted to its first 0.1 ms, so the fit adds no error of this size.
 
-At half the step limit (1 us against 2 us) the linearity filter deck at 27 C gives a settled
-gain of 1.00147, the same as at the bench's own limit to within 1e-7, so the step is not what
-moves the figure.
+An earlier check halved the deck's step limit (2 us to 1 us) and saw no change, because
+the deck's steps never reach that limit: the clock edges and the truncation error set them.
 
-The channel deck raises the truncation tolerance (trtol 100 against the default 7), which
-cuts its CPU time by two thirds because the step is then set by the clock edges and the
-step limit rather than by the truncation error. In 0.62 ms channel runs at tt, 27 C
-(schematic, reltol 1e-4) the mean of the ADC samples was 0.77972 V at trtol 7 and 0.77980 V
-at trtol 100, 0.08 mV (0.012 C) apart, and 0.78006 V at reltol 1e-3. The ripple deck raises
-it too. Its shift at ff, 125 C, 1.62 V with low passives read 0.1951 C at trtol 7 and
-0.1956 C at trtol 100. The linearity filter deck keeps the default, because its fit of the
-settled level moved the nonlinearity at tt from 0.136 to 0.220 C at trtol 100.
+The channel and linearity filter decks now run at reltol 1e-6, with trtol raised by the
+factor that reltol was cut (to 1e4 and 700), so that the truncation tolerance is what it
+was. At tt, 27 C the filter deck then reads 1.40970 V, within 0.06 mV (0.01 C) of the
+converged figure. The channel's mean OUT at tt (scratch runs of the bench deck) was
 
-A channel run at a tenth of the reltol (1e-5, trtol 100, tt, 125 C) did not finish within
-signoff's 30 minutes, so the channel figure is not shown at a tenth of the reltol. The
-half-step and tenth-reltol checks of the channel and ripple benches are still open.
+==========================  ===========  ============
+setting                     27 C         125 C
+==========================  ===========  ============
+reltol 1e-4, trtol 100      0.767974 V   not run
+reltol 1e-5, trtol 1e3      0.767492 V   1.411072 V
+reltol 1e-6, trtol 1e4      0.767496 V   1.411068 V
+==========================  ===========  ============
+
+so the former setting read 0.48 mV (0.073 C) high at 27 C. At reltol 1e-6 the filter deck's
+operating point at -40 C converges with the design levels (Operating points below). Without
+them it failed source stepping, and reltol 1e-5, where it did converge, had not settled the
+figure (see the failure note "Settled filter level carried the Newton tolerance"). The
+ripple and power decks keep their settings, because the ripple bench reads the difference of
+two channels at the same instants and the power bench a mean current.
+
+``make tolerance`` runs the clocked benches as they stand, with every step halved and with
+a tenth of the reltol. The half-step deck halves every tran's step limit and divides trtol
+by four, because under gear of order 2 the step that the truncation error sets goes with the
+square root of trtol. The tenth-reltol deck divides reltol by ten and changes nothing else.
+Both are written from the bench decks into build/tolerance, and the runs take the extracted
+sensor core with the other blocks schematic. The CPU time is the sum over the runs of one
+signoff sim (two temperatures for the channel, the DC and filter decks for linearity).
+
+=========================  ===============  ==========  ==========  ============
+figure                     run              bench       half step   tenth reltol
+=========================  ===============  ==========  ==========  ============
+channel.out_mean V         tt, 27 C         0.767496    0.767450    0.767519
+channel.reading_error_c    tt, 27 C         0.2068      0.2138      0.2032
+channel.out_mean V         tt, 125 C        1.411068    1.411177    1.410329
+channel.reading_error_c    tt, 125 C        0.0485      0.0652      0.0643
+ripple.shift_c             ff_hot, 1.62 V   0.1956      0.1971      0.1971
+linearity.out_min_v        tt               0.329854    0.329878    0.329869
+linearity.out_max_v        tt               1.411059    1.411076    1.411049
+linearity.span_v           tt               1.081206    1.081199    1.081180
+linearity.nonlinearity_c   tt               0.1591      0.1557      0.1626
+power.idd_ua               tt               233.70      233.73      233.74
+=========================  ===============  ==========  ==========  ============
+
+=========  ======  ==========  ============
+CPU s      bench   half step   tenth reltol
+=========  ======  ==========  ============
+channel    1229    3104        3603
+ripple     166     337         402
+linearity  340     463         513
+power      51      117         128
+=========  ======  ==========  ============
+
+Every figure holds its limit at half the step and at a tenth of the reltol. The largest
+move is the channel's mean OUT at tt, 125 C at a tenth of the reltol: 0.74 mV lower
+(0.11 C), where the reading error changes sign (+0.048 to -0.064 C). At half the step it
+moved 0.11 mV (0.016 C). The linearity nonlinearity stays within 0.004 C of the bench, and
+the ripple shift reads 0.197 C at both, 21 % inside its limit of 0.25 C. The runs are those of
+``make tolerance`` at the present settings (signoff sim, one thread per ngspice run).
 
 Agreement of channel and linearity
 ----------------------------------
@@ -100,6 +164,12 @@ present benches differ from them in three ways: the channel reads the ADC's samp
 of a period mean that carries the kick, the linearity deck fits the settled level instead of
 averaging four periods before the filter has settled, and both run at reltol 1e-4 under gear
 instead of 1e-3 and 3e-4 under trap.
+
+The table comes from the benches at reltol 1e-4, before the present setting (Tolerances
+above), and has not been rerun. At the present setting the bench runs of ``make tolerance``
+at tt read a channel error of -0.207 C and a linearity error of -0.206 C at 27 C, and
++0.048 C and +0.047 C at 125 C. The channel at -40 C and the ss_cold and ff_hot rows were not
+run at the present setting.
 
 Start-up
 --------
@@ -198,9 +268,20 @@ ripple, ff 125 C 1.62 V low pass.  gear, KLU               438 to 483
 ripple, ss -40 C 1.62 V low pass.  gear, KLU               513
 linearity filter deck, tt          gear, reltol 1e-4, KLU  255
 linearity DC deck, tt                                      43
+channel, tt 27 C                   reltol 1e-6, trtol 1e4  568
+channel, tt 125 C                  reltol 1e-6, trtol 1e4  588
+linearity filter deck, tt          reltol 1e-4, trtol 7    258
+linearity filter deck, tt          reltol 1e-6, trtol 700  284
 =================================  ======================  ==========
 
 At reltol 1e-4 and the default trtol the channel cost about 0.5 CPU s for each simulated
 microsecond, three times the cost at 1e-3. With trtol 100 the channel at tt, 125 C took
 594 CPU s and the ripple bench at ff, 125 C, 1.62 V with low passives 153 CPU s (schematic,
-signoff sim on a loaded machine).
+signoff sim on a loaded machine). At tt, 27 C the channel at reltol 1e-4 and trtol 100 ran
+for 563 s on one thread.
+
+The last four rows are the present settings of the channel and linearity filter decks and
+the setting before them, from scratch runs of the decks at tt (extracted sensor core). The
+two filter deck rows ran side by side, so they compare directly. The channel's cost is
+unchanged within the spread of a loaded machine, and the linearity filter deck takes 10 %
+more.

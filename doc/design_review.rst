@@ -143,10 +143,10 @@ its bench and corner.
        benches disagreed by about 0.33 C at each end at tt.
      - high
      - Every clocked deck integrates with gear. The channel and linearity filter decks run
-       at reltol 1e-4. The linearity deck fits the settled level with the biquad's own
-       poles.
-     - agreement table and the half-step and tenth-reltol runs in the clocked testbench
-       page
+       at reltol 1e-6, because the settled level carries the Newton tolerance of every time
+       point. The linearity deck fits the settled level with the biquad's own poles.
+     - agreement table and ``make tolerance`` (half step and tenth of the reltol), both in
+       the clocked testbench page
    * - R4
      - OUT takes a kick at each late-phase edge, and the channel's period mean carried
        0.12 to 0.26 C of it.

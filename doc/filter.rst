@@ -241,13 +241,14 @@ reltol 3e-3, gear integration                              1.0092
 A fit of the settled level to the samples of the linearity filter deck (gear, reltol 1e-4,
 tt 27 C, inputs 0.5 and 1.2 V) gives 1.0015 from 0.1 ms of samples, 1.0032 at reltol 1e-3
 and 1.0004 at reltol 1e-5, so the dependence on reltol remains under gear and has not
-converged at 1e-4.
+converged at 1e-4. The error follows the Newton tolerance of every time point, and the
+linearity filter deck reads the gain within 1e-4 of its converged value at reltol 1e-6
+(Clocked testbenches, Tolerances).
 
-The reference at reltol 1e-4 puts the gain near 1.0014, so the schematic has
-a gain error of about 0.14 %, which only changes the slope. A DC transfer
-that must be better than 0.3 % should be taken at reltol 1e-4, which costs
-about five CPU minutes per simulated millisecond. That setting was checked at
-tt 27 C 1.8 V only. In the earlier runs with the sine, the gain at 1 kHz
+The gain of about 1.0014 that the runs at reltol 1e-4 gave is therefore a
+simulator error, not the schematic's. The filter block deck still runs at
+reltol 1e-4, where a run costs about five CPU minutes per simulated
+millisecond, so its dc_gain carries that error. In the earlier runs with the sine, the gain at 1 kHz
 ranged from -3.03 to -2.87 dB and Q from 0.706 to 0.717, the gear run giving
 the extreme gain.
 

@@ -34,7 +34,7 @@ class BenchError(Exception):
 
 def run_deck(folder, header, netlist, name):
     source, parents = DECKS[name]
-    lines = (ROOT / source).read_text().splitlines()
+    lines = (ROOT / source).read_text().replace("$ROOT", str(ROOT)).splitlines()
     includes = [f".include {header}", f".include {netlist}", *(f".include {path}" for path in parents)]
     (folder / f"{name}.sp").write_text("\n".join([lines[0], *includes, *lines[1:]]) + "\n")
     log = open(folder / f"{name}.log", "w")

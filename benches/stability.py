@@ -41,6 +41,12 @@ FIGURES = {
 # integrating capacitors of the filter
 INTEGRATORS = ("xc_int_a", "xc_int_b")
 
+# nodes whose power-up levels start the operating points: the bias, the dac outputs and the
+# first stage of every op-amp, whose outputs are the probes' drive nodes
+SEEDS = ("VBP", "VBC", "VOCM", "VOFF", "VAG", "INA_OUT", "OUT")
+FIRST_STAGES = ("xina.xa1", "xina.xa2", "xina.xa3", "xdac.xbuf", "xfilter.xamp_a", "xfilter.xamp_b")
+POWER_UP = "tran 1u 1m uic"
+
 
 class BenchError(Exception):
     pass
@@ -282,12 +288,23 @@ def channel_lines(pitmon, originals, copies, probes):
     return lines, nets
 
 
-def deck(header, netlist_path, copies, lines, nets, vdd):
-    phase_sources = []
+def deck(header, netlist_path, copies, lines, nets):
+    # the phases follow vdd through the power-up, phase 1 with PHASE at 1 and phase 2 at 0
+    phase_sources = ["vphase PHASE 0 dc 1"]
     for name in ("P1", "P1D", "P2B", "P2DB"):
-        phase_sources.append(f"v{name.lower()} {name} 0 dc {{vdd}}")
+        phase_sources.append(f"b{name.lower()} {name} 0 v=v(VDD)*v(PHASE)")
     for name in ("P1B", "P1DB", "P2", "P2D"):
-        phase_sources.append(f"v{name.lower()} {name} 0 dc 0")
+        phase_sources.append(f"b{name.lower()} {name} 0 v=v(VDD)*(1 - v(PHASE))")
+
+    seeds = [*SEEDS, *(f"drive_{tag}" for tag in nets)]
+    seeds += [f"{stage}.{node}" for stage in FIRST_STAGES for node in ("nd", "o1")]
+    names = [f"seed_{index}" for index in range(len(seeds))]
+    seed_lines = [".param " + " ".join(f"{name}=0" for name in names)]
+    seed_lines += [f".nodeset v({node})={{{name}}}" for node, name in zip(seeds, names)]
+    power_up = [POWER_UP]
+    power_up += [f"let {name}_v = v({node})[length(v({node})) - 1]" for node, name in zip(seeds, names)]
+    power_up += [f"alterparam {name} = $&{name}_v" for name in names]
+    power_up += ["destroy all", "reset"]
 
     probe_lines = []
     for tag, net in nets.items():
@@ -295,12 +312,13 @@ def deck(header, netlist_path, copies, lines, nets, vdd):
         probe_lines.append(f"iprobe_{tag} 0 drive_{tag} dc 0 ac 0")
 
     control = ["set wr_singlescale", "set wr_vecnames",
-               "save " + " ".join(f"v(drive_{tag}) i(vprobe_{tag})" for tag in nets)]
+               "save " + " ".join(f"v(drive_{tag}) i(vprobe_{tag})" for tag in nets),
+               "save " + " ".join(f"v({node})" for node in seeds)]
     for phase in PHASES:
-        high = ("P1", "P1D", "P2B", "P2DB") if phase == 1 else ("P2", "P2D", "P1B", "P1DB")
-        low = ("P1B", "P1DB", "P2", "P2D") if phase == 1 else ("P2B", "P2DB", "P1", "P1D")
-        control += [f"alter v{name.lower()} dc={vdd}" for name in high]
-        control += [f"alter v{name.lower()} dc=0" for name in low]
+        # a power-up in this phase starts its operating points, since newton from the default
+        # start cycles in the op-amps' first stages
+        level = 1 if phase == 1 else 0
+        control += [f"alter vphase dc={level}", *power_up, f"alter vphase dc={level}"]
         # each plot is dropped so that a failed analysis leaves wrdata nothing to write
         control += ["op", f"wrdata op_phase{phase}.dat " + " ".join(f"v(drive_{tag})" for tag in nets), "destroy all"]
         for tag in nets:
@@ -321,13 +339,13 @@ def deck(header, netlist_path, copies, lines, nets, vdd):
         *lines,
         "vss VSS 0 0",
         "",
-        "* bench sources",
-        "vdd VDD 0 {vdd}",
-        "iref IREF 0 2u",
+        "* bench sources, ramped from zero for the power-up runs",
+        "vdd VDD 0 dc {vdd} pwl(0 0 20u {vdd})",
+        "biref IREF 0 i=2u*min(v(VDD)/{vdd}, 1)*(1 - exp(-max(v(IREF), 0)/25m))",
         "rref IREF 0 50meg",
-        "vref vref_source 0 0.9",
+        "vref vref_source 0 dc 0.9 pwl(0 0 20u 0.9)",
         "rvref vref_source VREF 100",
-        "vcode3 code3_source 0 {vdd}",
+        "vcode3 code3_source 0 dc {vdd} pwl(0 0 20u {vdd})",
         "rcode3 code3_source CODE3 1k",
         "rcode2 CODE2 0 1k",
         "rcode1 CODE1 0 1k",
@@ -341,8 +359,14 @@ def deck(header, netlist_path, copies, lines, nets, vdd):
         "* tian probes, voltage from drive to net and current into drive",
         *probe_lines,
         "",
-        "* gmin stepping stalls on the integrators' 10 meg loops at ff, 125 c, 1.62 v with high",
-        "* passives, while source stepping from zero converges at every corner and crossing",
+        "* start of each operating point, from the power-up run of its phase, and the code buffers",
+        "* at their logic levels",
+        *seed_lines,
+        ".nodeset v(xdac.c0)=0 v(xdac.c0b)={vdd} v(xdac.c1)=0 v(xdac.c1b)={vdd} v(xdac.c2)=0 v(xdac.c2b)={vdd}",
+        ".nodeset v(xdac.c3)={vdd} v(xdac.c3b)=0",
+        "",
+        "* a loop that does not settle in the power-up leaves its seeds off the operating point; there",
+        "* gmin stepping stalls on the integrators' 10 meg loops, so source stepping is the fallback",
         ".options gminsteps=0",
         "",
         ".control",
@@ -420,7 +444,7 @@ def main():
 
     originals, copies, probes = probed_copies(ina, netlist)
     lines, nets = channel_lines(pitmon, originals, copies, probes)
-    simulate(folder, deck(header, netlist_path, copies, lines, nets, vdd))
+    simulate(folder, deck(header, netlist_path, copies, lines, nets))
 
     found = margins(folder, probes, outputs(folder, list(nets), vdd))
     for figure, (tag, phases) in FIGURES.items():

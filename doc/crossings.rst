@@ -115,9 +115,8 @@ fast, hot, low-supply crossings the ripple figure is the closest to its aim of 2
 under the limit, and the first channel missed the limit at ff_hot_low_vdd_low_passives
 (0.294 C), so that case is a row of the project's configuration (supply_ripple_low_vdd,
 ff_hot at 1.62 V, which is the same crossing). The first channel also failed the stability
-bench's log check at ff_hot_low_vdd_high_passives. Its operating points there are reached by
-source stepping with gmin stepping off, which leaves no failure line (Operating points
-reached only through gmin or source stepping).
+bench's log check at ff_hot_low_vdd_high_passives. Its operating points there now converge directly
+from a power-up run (Operating points reached only through gmin or source stepping).
 
 Headroom
 --------

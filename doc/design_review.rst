@@ -168,15 +168,15 @@ its bench and corner.
      - The log check failed a run on 'gmin stepping failed' although ngspice then
        converged, in the stability bench at ff, 125 C, 1.62 V with high passives.
      - medium
-     - The operating points of every bench but the stability bench converge by the direct
-       Newton iteration. The DC and ripple decks seed their nodesets from a power-up run, the
-       linearity filter and core decks start from design levels, and the channel and power
-       decks allow 500 iterations at zero supply. The stability deck still reaches its
-       operating points by source stepping, since its power-up start failed under the
-       planted compensation fault. The log check is unchanged. Open.
-     - the logs of every bench but stability at tt, ss_cold, ff_hot and ff, 125 C, 1.62 V
-       with high passives hold no stepping line (Operating points reached only through gmin
-       or source stepping)
+     - The operating points of every bench converge by the direct Newton iteration. The
+       DC, ripple and stability decks seed their nodesets from a power-up run, the linearity
+       filter and core decks start from design levels, and the channel and power decks allow
+       500 iterations at zero supply. The stability deck falls back on source stepping only
+       where its power-up does not settle, as under the planted compensation fault. The log
+       check is unchanged.
+     - the logs of every bench at tt, ss_cold, ff_hot and ff, 125 C, 1.62 V with high
+       passives, and of the stability bench at the four crossings, hold no stepping line
+       (Operating points reached only through gmin or source stepping)
    * - R7
      - Devices that must be saturated kept 3.5 to 14 mV above vdsat at the fast, hot,
        low-supply crossings.

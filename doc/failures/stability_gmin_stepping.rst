@@ -50,7 +50,7 @@ Each bench now starts its operating points so that the direct iteration converge
 bench                                start
 ===================================  ======================================================
 ina, noise, linearity DC             a power-up run seeds the nodesets
-stability                            source stepping, gmin stepping off (see below)
+stability                            a power-up run in each phase seeds the nodesets
 linearity filter                     design levels
 ripple                               a power-up run of the quiet channel, and design levels
 channel, power                       itl1 500
@@ -135,12 +135,24 @@ linearity filter runs are unchanged.
 Stability deck under the compensation fault
 -------------------------------------------
 
-The stability deck was seeded in the same way, from a 1 ms power-up in each phase, and
-converged directly at every corner and at the crossing. Under the planted compensation
-fault (opamp_p's Miller capacitor at a tenth) the filter op-amps oscillate through the
-power-up, its last point is no operating point, and at ff_hot every analysis of the faulted
-run printed 'Dynamic gmin stepping failed'. The fault run then had no figure at ff_hot and
-signoff could not count the fault as caught, although pm_filter2_phase2 fell to -27 and
--33 degrees at tt and ss_cold. The stability deck is back on gminsteps=0 with source
-stepping until its start no longer depends on the loop being stable.
+The stability deck is seeded in the same way, from a 1 ms power-up in each phase. Under the
+planted compensation fault (opamp_p's Miller capacitor at a tenth) the op-amps oscillate
+through the power-up, its last point is no operating point, and the direct iteration fails
+from it. Three starts were tried under the fault at ff_hot (schematic, ``signoff sim``):
 
+====================================  =================================================
+start                                 result under the fault at ff_hot
+====================================  =================================================
+seeds, gmin stepping on               'Dynamic gmin stepping failed' in every analysis;
+                                      the run gave no figure, so the fault was not caught
+seeds, power-up under gear            the same failure in phase 2
+seeds, gmin stepping off              source stepping converges; every filter, A3 and
+                                      follower margin falls below 0 deg
+====================================  =================================================
+
+The deck keeps the seeds and sets gminsteps=0, so that a loop whose power-up does not
+settle reaches its operating point by source stepping, since gmin stepping stalls on the
+integrators' 10 Mohm loops. The design's own runs never use that path: at tt, ss_cold,
+ff_hot and the four crossings of ``make crossings`` the stability logs hold no stepping line,
+and every margin is the same as with source stepping to the printed digit (lowest 66.21,
+72.48 and 56.82 deg at the three corners).

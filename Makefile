@@ -20,7 +20,7 @@ TOLERANCE_AT_channel := --corner tt --at temp=27,125
 # a3 runs opamp_p at sizes of its own
 A3_SIZES := $(shell sed -n 's/^xa3 .* opamp_p //p' circuits/ina.spice)
 
-.PHONY: all test pytest signoff pending channel ramp blocks opamps clocks filter codes crossings mismatch offset headroom core-headroom tolerance tolerance-decks $(addprefix tolerance-,$(TOLERANCE_BENCHES)) lock clean layout layout-png
+.PHONY: all test pytest signoff pending channel ramp blocks opamps clocks filter codes crossings mismatch agreement offset headroom core-headroom tolerance tolerance-decks $(addprefix tolerance-,$(TOLERANCE_BENCHES)) lock clean layout layout-png
 
 all: test
 
@@ -102,6 +102,10 @@ crossings:
 mismatch:
 	$(SIGNOFF) sim signoff/pitmon.toml linearity --corner tt --samples $(SAMPLES) --out build/signoff/mismatch -j $(JOBS); \
 	status=$$?; $(PYTHON) benches/blocks/mismatch_table.py build/signoff/mismatch/spec/values.csv || exit 1; exit $$status
+
+# after make signoff: each channel run's reading beside the linearity transfer at its point
+agreement:
+	$(PYTHON) benches/blocks/agreement.py build/signoff/pitmon/spec
 
 offset:
 	$(PYTHON) benches/blocks/offset.py --samples 200 --jobs $(JOBS) --out build/blocks/offset

@@ -34,7 +34,8 @@ def filter_transfer(path):
     return temperatures, np.array(gains), np.array(offsets)
 
 
-def measure(folder):
+# the chain's output over the sweep: the amplifier's dc sweep through the filter's settled transfer
+def transfer(folder):
     dc_path = folder / "linearity_dc.dat"
     temperatures, amplifier = read_sweep(dc_path)
     try:
@@ -51,8 +52,11 @@ def measure(folder):
     # three points, so the quadratic passes through each of them
     gain = np.polyval(np.polyfit(points, gains, 2), temperatures)
     offset = np.polyval(np.polyfit(points, offsets, 2), temperatures)
-    output = offset + gain * amplifier
+    return temperatures, offset + gain * amplifier
 
+
+def measure(folder):
+    temperatures, output = transfer(folder)
     return {
         "out_min_v": float(output.min()),
         "out_max_v": float(output.max()),

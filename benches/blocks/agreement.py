@@ -1,0 +1,55 @@
+#!/usr/bin/env python3
+"""Channel against linearity: each channel run's signed reading error beside the linearity
+bench's transfer read through the same nominal line at the same temperature and corner."""
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+sys.path.insert(0, str(Path(__file__).resolve().parents[2] / "model"))
+from linearity_post import transfer  # noqa: E402
+
+# the nominal line of the channel bench
+OUT_AT_LOW_V = 0.330
+SLOPE_V_PER_C = 0.00655
+LOW_C = -40.0
+FIGURE = re.compile(r"^(die_c|reading_c)\s*=\s*(\S+)", re.MULTILINE)
+
+
+def reading(out_v):
+    return LOW_C + (out_v - OUT_AT_LOW_V) / SLOPE_V_PER_C
+
+
+def channel_figures(folder):
+    found = dict(FIGURE.findall((folder / "run.log").read_text()))
+    if set(found) != {"die_c", "reading_c"}:
+        raise SystemExit(f"{folder}/run.log: die_c or reading_c missing")
+    return float(found["die_c"]), float(found["reading_c"])
+
+
+def main(spec):
+    rows = {}
+    for folder in sorted((spec / "channel").iterdir()):
+        corner = folder.name.split("_temp_")[0]
+        if "_sample_" in corner:
+            continue
+        die, channel = channel_figures(folder)
+        temperatures, output = transfer(spec / "linearity" / corner)
+        if not temperatures[0] <= die <= temperatures[-1]:
+            raise SystemExit(f"{folder}: {die} C lies outside the linearity sweep")
+        linearity = reading(float(np.interp(die, temperatures, output)))
+        # the corner's own run and a run at its temperature are the same point
+        rows[(corner, round(die, 3))] = (corner, die, channel - die, linearity - die)
+    if not rows:
+        raise SystemExit(f"{spec}/channel: no runs")
+    print(f"{'corner':8}  {'temp C':>6}  {'channel error C':>15}  {'linearity error C':>17}  {'difference':>10}")
+    for corner, die, channel, linearity in (rows[key] for key in sorted(rows)):
+        print(f"{corner:8}  {die:6.0f}  {channel:+15.3f}  {linearity:+17.3f}  {abs(channel - linearity):10.3f}")
+
+
+if __name__ == "__main__":
+    if len(sys.argv) != 2:
+        raise SystemExit("usage: agreement.py build/signoff/NAME/spec")
+    main(Path(sys.argv[1]))

@@ -193,19 +193,64 @@ Mismatch
 --------
 
 ``make mismatch`` ran the linearity bench at tt with 32 fixed-seed mismatch samples (seeds 1
-to 32, extracted core, other blocks schematic). Samples 2, 25 and 26 failed, because their
-filter decks' operating points logged a failed source stepping, which the log check refuses.
-That run used the operating-point starts that preceded direct convergence, and is to be
-repeated on the present benches.
-Over the other 29 samples the lowest output has a mean of 0.3283 V and a sigma of 20.4 mV,
-so its 3-sigma ends are 0.267 and 0.389 V. The highest output has a mean of 1.4101 V and a
-sigma of 19.8 mV, with 3-sigma ends of 1.351 and 1.470 V. Both lie inside the 0.25 to
-1.55 V window. The sigma of the lowest output is 0.57 mV (3.1 C) referred to the PTAT
-difference, above the plan's 0.55 mV, while the operating points of the front end
-(``make offset``) give 0.47 mV over 200 samples and 0.48 mV over 1000. At 3.1 C a sigma,
-the code range of -10.4 to +9.1 C covers about 3.3 sigma on the low side and 2.9 sigma on
-the high side. The offset page gives the samples, the breakdown by block and the spread of
-29-sample estimates.
+to 32, commit 8915c31, extracted core, other blocks schematic), and every sample ran.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 14 14 20 20
+
+   * - figure
+     - mean (V)
+     - sigma (mV)
+     - mean - 3 sigma (V)
+     - mean + 3 sigma (V)
+   * - lowest output
+     - 0.3273
+     - 19.7
+     - 0.2682
+     - 0.3864
+   * - highest output
+     - 1.4095
+     - 18.9
+     - 1.3527
+     - 1.4663
+
+Both ends lie inside the 0.25 to 1.55 V window. The sigma of the lowest output is 0.549 mV
+(3.01 C) referred to the PTAT difference, at the plan's 0.55 mV, and the code range of
+-10.4 to +9.1 C covers 3.4 sigma on the low side and 3.0 sigma on the high side. The
+operating points of the front end (``make offset``, schematic, tt, 27 C) divide the offset
+by block:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - source
+     - 200 samples (mV)
+     - 1000 samples (mV)
+   * - sensor core (mirror and pnp)
+     - 0.13
+     - 0.13
+   * - A1
+     - 0.25
+     - 0.26
+   * - A2
+     - 0.26
+     - 0.27
+   * - A3
+     - 0.18
+     - 0.19
+   * - VOFF follower
+     - 0.18
+     - 0.16
+   * - resistor networks
+     - 0.14
+     - 0.14
+   * - total
+     - 0.47
+     - 0.48
+
+The offset page gives every sample and compares the two runs.
 
 Transfer
 --------

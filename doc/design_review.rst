@@ -126,9 +126,9 @@ its bench and corner.
        and the VOCM divider is res_high_po_1p41, the VOFF taps res_high_po_2p85. The core
        mirror halves grew from w 4, l 8 to w 8, l 20, and its offset share fell from 0.27 to
        0.11 mV.
-     - ``make mismatch`` (linearity, tt, 32 samples) and ``make offset`` (200 operating
-       points, by block), both recorded in the offset page; output_low_mismatch and
-       output_high_mismatch in CI
+     - ``make mismatch`` (linearity, tt, 32 samples: 0.549 mV) and ``make offset`` (200
+       operating points, by block: 0.47 mV; 0.48 mV over 1000), both recorded in the offset
+       page; output_low_mismatch and output_high_mismatch in CI
    * - R2
      - Supply ripple read 0.294 C at ff, 125 C, 1.62 V with low passives, and 0.247 C at
        ss, -40 C, 1.62 V with low passives. VAG took the ripple from the filter side.

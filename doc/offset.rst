@@ -223,16 +223,10 @@ benches/blocks/mismatch_table.py. The input-referred offset is the sigma of the 
 output divided by the total gain, and in degrees the sigma of the lowest output divided by
 6.55 mV/C.
 
-The run below is ``make mismatch`` on the present circuits but with the operating-point
-starts that preceded direct convergence (linearity bench, tt, 32 samples, seeds 1 to 32,
-extracted sensor core, other blocks schematic). It is to be repeated on the present benches. Samples 2, 25 and 26 gave no
-figure. Their filter decks logged 'source stepping failed', and sample 26 also failed its
-transient operating point, all of which the bench's log check refuses. These are the
-operating-point failures listed as R6 in the review of the first channel, and they met other
-seeds than before because the draws changed (see the offset breakdown). signoff then writes
-no sample values for the two mismatch rows, so mismatch_table.py stopped with '0 complete
-samples', and the figures below were read from the 29 samples' own logs. The nominal run of
-the same command gave 0.3297 V and 1.4114 V, 1.0817 V of span and 0.166 C of nonlinearity.
+The run below is ``make mismatch`` at commit 8915c31 (linearity bench, tt, 32 samples,
+seeds 1 to 32, extracted sensor core, other blocks schematic, 146 CPU minutes). Every sample
+ran, and no log of its DC or filter deck holds a stepping line. The nominal run of the same
+command gave 0.3299 V and 1.4112 V, 1.0813 V of span and 0.165 C of nonlinearity.
 
 .. list-table::
    :header-rows: 1
@@ -244,72 +238,71 @@ the same command gave 0.3297 V and 1.4114 V, 1.0817 V of span and 0.166 C of non
      - mean - 3 sigma (V)
      - mean + 3 sigma (V)
    * - lowest output
-     - 0.3283
-     - 20.4
-     - 0.2672
-     - 0.3894
+     - 0.3273
+     - 19.7
+     - 0.2682
+     - 0.3864
    * - highest output
-     - 1.4101
-     - 19.8
-     - 1.3505
-     - 1.4696
+     - 1.4095
+     - 18.9
+     - 1.3527
+     - 1.4663
 
 Both three-sigma ends lie inside the 0.25 to 1.55 V window. The extreme samples are
-0.2831 V (seed 17) and 1.4433 V (seed 7), and the largest nonlinearity of a sample is
-0.247 C (seed 14). The sigma of the lowest output gives an input-referred offset of 0.57 mV,
-or 3.1 C, against 0.58 mV (3.2 C) before A3 took its own sizes and 0.92 mV (5.1 C) in the
-first channel. This is above the plan's 0.55 mV, while the operating-point breakdown gives
-0.47 mV over 200 samples and 0.48 mV over 1000.
+0.2834 V (seed 17) and 1.4429 V (seed 7), and the largest nonlinearity of a sample is
+0.256 C (seed 14). The sigma of the lowest output gives an input-referred offset of
+0.549 mV, or 3.01 C, at the plan's 0.55 mV with no margin to spare. The operating-point
+breakdown above gives 0.47 mV over 200 samples and 0.48 mV over 1000. The code range of
+-10.4 to +9.1 C covers 3.4 sigma on the low side and 3.0 sigma on the high side.
 
-The two benches differ mostly by sampling. In these 29 samples the amplifier's DC output at
--40 C has a sigma of 19.6 mV, and the filter adds 2.4 mV of its own offset. The
-operating-point script run at -40 C gives 16.7 mV over 200 samples. Split into 34 sets of
-29 samples, the 1000 operating points give totals from 0.32 to 0.63 mV, with a median of
-0.48 mV, and 2 of the 34 sets reach 0.57 mV. Both benches draw their samples from the same
-seeds but in different netlists, so their samples differ. The code range of -10.4 to +9.1 C
-covers about 3.3 sigma on the low side and 2.9 sigma on the high side at 3.1 C a sigma.
+The two runs differ mostly by sampling. A sigma taken from 32 samples has a spread of about
+13 % (one sigma), and split into 34 sets of 29 samples the 1000 operating points gave
+totals from 0.32 to 0.63 mV, with a median of 0.48 mV. Both draw from the same seeds but in
+different netlists, so their samples differ. In this run the amplifier's DC output at
+-40 C has a sigma of 19.0 mV, and the filter's own offset at OUT (lowest output less
+amplifier output) one of 2.9 mV.
 
-The nominal nonlinearity at tt moved from 0.136 to 0.166 C. The amplifier's DC output moved
-by at most 0.12 mV (at 125 C), and the filter's settled points at 1.2 V moved by up to
-0.24 mV although the filter deck holds no A3, which is the clocked decks' numerical noise
-described in the review of the first channel (R3).
+The same seeds in the earlier run of this target, on the operating-point starts that
+preceded direct convergence, gave 0.57 mV over 29 samples (samples 2, 25 and 26 failed).
+The lowest outputs of the 29 samples common to both runs agree within 0.3 mV, and the three that now run
+(0.3142, 0.3133 and 0.3204 V) lie near the mean and lower the sigma.
 
 .. csv-table:: Lowest and highest output per sample (V)
    :header: sample, lowest, highest
    :widths: 10, 15, 15
 
-   1, 0.3057, 1.3953
-   2, no figure, no figure
-   3, 0.3447, 1.4155
-   4, 0.3216, 1.4057
-   5, 0.3102, 1.3975
-   6, 0.3466, 1.4352
-   7, 0.3593, 1.4433
-   8, 0.3557, 1.4277
-   9, 0.3438, 1.4114
-   10, 0.3042, 1.3939
-   11, 0.3378, 1.4128
-   12, 0.2948, 1.3849
-   13, 0.3163, 1.3938
-   14, 0.3306, 1.4230
-   15, 0.3051, 1.3860
-   16, 0.3350, 1.4175
-   17, 0.2831, 1.3619
-   18, 0.3256, 1.4152
-   19, 0.3465, 1.4365
-   20, 0.3068, 1.3837
-   21, 0.3299, 1.4152
-   22, 0.3318, 1.4121
-   23, 0.3320, 1.4241
-   24, 0.3368, 1.4262
-   25, no figure, no figure
-   26, no figure, no figure
-   27, 0.3473, 1.4289
-   28, 0.3370, 1.4116
-   29, 0.3573, 1.4367
-   30, 0.3345, 1.4083
-   31, 0.2951, 1.3743
-   32, 0.3457, 1.4141
+   1, 0.3059, 1.3951
+   2, 0.3142, 1.4038
+   3, 0.3449, 1.4153
+   4, 0.3217, 1.4054
+   5, 0.3103, 1.3971
+   6, 0.3468, 1.4350
+   7, 0.3595, 1.4429
+   8, 0.3557, 1.4275
+   9, 0.3439, 1.4110
+   10, 0.3044, 1.3936
+   11, 0.3379, 1.4124
+   12, 0.2951, 1.3847
+   13, 0.3165, 1.3937
+   14, 0.3308, 1.4226
+   15, 0.3053, 1.3857
+   16, 0.3351, 1.4172
+   17, 0.2834, 1.3617
+   18, 0.3257, 1.4150
+   19, 0.3466, 1.4363
+   20, 0.3070, 1.3834
+   21, 0.3301, 1.4149
+   22, 0.3319, 1.4119
+   23, 0.3321, 1.4238
+   24, 0.3368, 1.4261
+   25, 0.3133, 1.4035
+   26, 0.3204, 1.4123
+   27, 0.3474, 1.4288
+   28, 0.3371, 1.4114
+   29, 0.3573, 1.4364
+   30, 0.3346, 1.4081
+   31, 0.2953, 1.3742
+   32, 0.3458, 1.4137
 
 Headroom
 --------

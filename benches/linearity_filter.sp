@@ -50,16 +50,12 @@ radc_high OUT_HIGH 0 10meg
 * phase 2, the bias pair one lvt pfet vsg and the drop across ra below vdd, and every
 * opamp_p first stage near one nfet vgs. Newton from the default start cycles in the
 * clock generator's latch and in the op-amps' first stages.
-.nodeset v(xclock.clk_b)={vdd} v(xclock.set2)={vdd} v(xclock.g1a)={vdd} v(xclock.g1c)={vdd} v(P1B)={vdd}
-.nodeset v(xclock.d1a)={vdd} v(xclock.d1c)={vdd} v(P1DB)={vdd} v(xclock.g2b)={vdd} v(xclock.e2)={vdd}
-.nodeset v(P2)={vdd} v(xclock.d2b)={vdd} v(xclock.f2)={vdd} v(P2D)={vdd} v(xclock.clk_t)=0
-.nodeset v(xclock.set1)=0 v(xclock.g1b)=0 v(xclock.e1)=0 v(P1)=0 v(xclock.d1b)=0
-.nodeset v(xclock.f1)=0 v(P1D)=0 v(xclock.g2a)=0 v(xclock.g2c)=0 v(P2B)=0
-.nodeset v(xclock.d2a)=0 v(xclock.d2c)=0 v(P2DB)=0 v(xdac.c0)=0 v(xdac.c0b)={vdd}
-.nodeset v(xdac.c1)=0 v(xdac.c1b)={vdd} v(xdac.c2)=0 v(xdac.c2b)={vdd} v(xdac.c3)={vdd}
-.nodeset v(xdac.c3b)=0 v(VBP)={vdd-0.81} v(VBC)={vdd-0.925} v(VOFF)=0.3 v(xdac.xbuf.nd)=0.55
-.nodeset v(xdac.xbuf.o1)=0.5 v(xlow.xamp_a.nd)=0.55 v(xlow.xamp_a.o1)=0.5 v(xlow.xamp_b.nd)=0.55 v(xlow.xamp_b.o1)=0.5
-.nodeset v(xhigh.xamp_a.nd)=0.55 v(xhigh.xamp_a.o1)=0.5 v(xhigh.xamp_b.nd)=0.55 v(xhigh.xamp_b.o1)=0.5
+.include $ROOT/benches/clock_levels.inc
+.nodeset v(xdac.c0)=0 v(xdac.c0b)={vdd} v(xdac.c1)=0 v(xdac.c1b)={vdd} v(xdac.c2)=0 v(xdac.c2b)={vdd}
+.nodeset v(xdac.c3)={vdd} v(xdac.c3b)=0 v(VBP)={vdd-0.81} v(VBC)={vdd-0.925} v(VOFF)=0.3
+.nodeset v(xdac.xbuf.nd)=0.55 v(xdac.xbuf.o1)=0.5 v(xlow.xamp_a.nd)=0.55 v(xlow.xamp_a.o1)=0.5
+.nodeset v(xlow.xamp_b.nd)=0.55 v(xlow.xamp_b.o1)=0.5 v(xhigh.xamp_a.nd)=0.55 v(xhigh.xamp_a.o1)=0.5
+.nodeset v(xhigh.xamp_b.nd)=0.55 v(xhigh.xamp_b.o1)=0.5
 
 .options klu method=gear
 

@@ -212,7 +212,9 @@ switched plates float, and allow 500 iterations (itl1) for it, against 200 to 30
 The linearity filter deck starts from design levels: the clock generator and the code
 buffers at their logic levels in phase 2, VBP at VDD - 0.81 V, VBC at VDD - 0.925 V, VOFF at
 0.3 V and each opamp_p first stage at 0.55 V (nd) and 0.5 V (o1). Its .ic lines hold the
-integrator outputs as before.
+integrator outputs as before. The block decks filter_response.sp and clock_phases.sp start
+from the same levels of the clock generator, the bias pair and the filter op-amps, in place
+of source stepping with gmin stepping off.
 
 The ripple deck powers up the quiet channel for 29.19 us, to an ADC sample instant, and its
 final levels start the bias, the DAC and the amplifier of both channels. The clock

@@ -160,10 +160,13 @@ The integrating capacitors hold VIN - VAG at every phase. The op-amp offsets
 shift the summing nodes by a few millivolts from VAG, which a settled run
 absorbs within about 0.5 ms.
 
-Direct iteration and dynamic gmin stepping both fail on the operating point
-with these initial conditions, and the block run script treats the failure
-note as an error. The decks therefore set gminsteps=0, and the operating
-point is found by source stepping.
+From ngspice's default start the direct iteration cycles in the clock
+generator's latch and in the op-amps' first stages, and gmin stepping stalls
+on the integrators. The block decks therefore start the operating point from
+design levels, as the linearity filter deck does: the clock generator in
+phase 2 (benches/clock_levels.inc, shared by the three decks), VBP and VBC,
+and each op-amp's first stage. It then converges directly at the three
+corners, with no stepping line in the logs.
 
 Results
 -------
@@ -183,31 +186,28 @@ of the overshoot for a second-order low-pass, and the settling time is to
 ==================  =================  =============  ===============  ===============  ==========  =========
 deck                figure             tt 27 C 1.8 V  ss -40 C 1.62 V  ff 125 C 1.98 V  ideal       source
 ==================  =================  =============  ===============  ===============  ==========  =========
-filter_response.sp  dc_gain            1.0013         1.0018           1.0005           1           schematic
-filter_response.sp  offset_mv          0.66           -1.31            0.94             0           schematic
-filter_response.sp  gain_1khz_db       -3.03          -2.98            -3.06            -3.01       schematic
-filter_response.sp  f0_hz              997            1003             996              1000        schematic
-filter_response.sp  q                  0.707          0.706            0.705            0.707       schematic
-filter_response.sp  overshoot_pct      4.30           4.26             4.24             4.32        schematic
-filter_response.sp  settle_us          1676           1641             1645             1625        schematic
-clock_phases.sp     nonoverlap_min_ns  21.6           26.4             21.0             10 or more  schematic
-clock_phases.sp     early_late_min_ns  22.6           37.2             20.4             10 or more  schematic
-clock_phases.sp     duty_p1_pct        48.8           48.3             48.9                         schematic
-clock_phases.sp     duty_p2_pct        48.8           48.3             48.9                         schematic
-clock_phases.sp     edge_max_ns        4.3            4.9              3.2                          schematic
+filter_response.sp  dc_gain            1.0015         1.0003           0.9999           1           schematic
+filter_response.sp  offset_mv          -0.06          -0.10            0.33             0           schematic
+filter_response.sp  gain_1khz_db       -3.00          -3.00            -3.01            -3.01       schematic
+filter_response.sp  f0_hz              999            999              1001             1000        schematic
+filter_response.sp  q                  0.708          0.709            0.707            0.707       schematic
+filter_response.sp  overshoot_pct      4.35           4.38             4.32             4.32        schematic
+filter_response.sp  settle_us          1663           1644             1640             1625        schematic
+clock_phases.sp     nonoverlap_min_ns  23.4           26.7             22.5             10 or more  schematic
+clock_phases.sp     early_late_min_ns  23.3           33.6             19.0             10 or more  schematic
+clock_phases.sp     duty_p1_pct        48.8           48.4             48.9                         schematic
+clock_phases.sp     duty_p2_pct        48.8           48.4             48.9                         schematic
+clock_phases.sp     edge_max_ns        0.9            1.8              0.9                          schematic
 ==================  =================  =============  ===============  ===============  ==========  =========
 
-The filter rows of the table come from the earlier version of the deck, which integrated
-with the trapezoidal rule at the default reltol and sampled in the middle of phase 1. They
-have not been rerun with gear at reltol 1e-4.
-
-The ideal column holds the response of the capacitor ratios alone, or the
-target where one is set. The gain at 1 kHz is within 0.06 dB, f0 within
-0.4 % and Q within 0.3 % of the ideal response, the settling time is up to
-3 % longer, and both clock gaps are at least 20 ns. The
-offset is within 1.3 mV and the DC gain within 0.2 % of 1, subject to the
-tolerance limit below. A filter run takes 2.5 to 3.4 CPU minutes, and a clock
-run about 10 s.
+The rows come from the runs of ``make filter`` and ``make clocks`` on the present decks
+(gear, the filter deck at reltol 1e-4, operating points from design levels). The ideal
+column holds the response of the capacitor ratios alone, or the target where one is set. The
+gain at 1 kHz is within 0.02 dB, f0 within 0.1 % and Q within 0.3 % of the ideal response,
+the settling time is up to 2.3 % longer, and both clock gaps are at least 19 ns. The offset
+is within 0.33 mV and the DC gain within 0.15 % of 1, which at this reltol still carries the
+simulator's error (below). A filter run takes about 13 CPU minutes, and a clock run about 10
+s.
 
 Two extra runs at ss -40 C 1.62 V held IN at 0.33 V and at 1.41 V for 0.8 ms
 from the predicted state. OUT settled at 0.3307 V and 1.4101 V, within

@@ -34,8 +34,13 @@ radc OUT 0 10meg
 .ic v(xfilter.summing_a)=0.6 v(xfilter.summing_b)=0.6 v(xfilter.top_a)=0.6 v(xfilter.top_b)=0.6
 .ic v(xfilter.bottom_in)=0.5 v(xfilter.bottom_feedback)=0.6 v(xfilter.bottom_couple)=0.6 v(xfilter.bottom_damp)=0.5
 
-* the op-amps see only capacitors, where gmin stepping stalls and source stepping does not
-.options gminsteps=0 method=gear reltol=1e-4
+* design levels that start the operating point: the clock generator in phase 2, the bias
+* pair and every op-amp first stage, since newton from the default start cycles in them
+.include $ROOT/benches/clock_levels.inc
+.nodeset v(VBP)={vdd-0.81} v(VBC)={vdd-0.925} v(xfilter.xamp_a.nd)=0.55 v(xfilter.xamp_a.o1)=0.5
+.nodeset v(xfilter.xamp_b.nd)=0.55 v(xfilter.xamp_b.o1)=0.5
+
+.options method=gear reltol=1e-4
 
 * samples fall where the adc takes them, 100 ns before the end of phase 2
 .save v(OUT) v(IN) v(VAG)

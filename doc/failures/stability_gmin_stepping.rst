@@ -52,6 +52,7 @@ bench                                start
 ina, noise, linearity DC             a power-up run seeds the nodesets
 stability                            a power-up run in each phase seeds the nodesets
 linearity filter                     design levels
+filter_response, clock_phases        design levels
 ripple                               a power-up run of the quiet channel, and design levels
 channel, power                       itl1 500
 core                                 VBP and VBC at their design levels

@@ -78,6 +78,8 @@ Runs outside CI, whose results are recorded in doc/:
 | `make headroom` | vds less vdsat of every device that must be saturated, at the corners and crossings | doc/crossings.rst |
 | `make crossings` | each block's shortest bench at the four crossings of signoff/crossings | doc/crossings.rst |
 | `make ramp` | the channel through a 1 ms supply ramp | doc/clocked.rst |
+| `make tolerance` | the clocked benches at tt with every step halved and with a tenth of the reltol | doc/clocked.rst |
+| `make agreement` | after `make signoff`, each channel run's reading beside the linearity transfer at its point | doc/clocked.rst |
 | `make opamps`, `make clocks`, `make filter`, `make codes` | block decks in benches/blocks | doc/opamps.rst, doc/filter.rst, doc/amplifier.rst |
 
 ## Layout of the project

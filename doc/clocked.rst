@@ -145,31 +145,28 @@ Agreement of channel and linearity
 ----------------------------------
 
 The channel bench reads OUT through the nominal line, and the linearity bench's transfer is
-read through the same line at the same temperature. Both come from one
-``signoff run signoff/pitmon.toml`` (extracted sensor core, other blocks schematic). The
-channel errors are signed here (the bench prints their magnitude).
+read through the same line at the same temperature. ``make agreement``
+(benches/blocks/agreement.py) prints both from the run folders of one
+``signoff run signoff/pitmon.toml``. The table is from the sign-off run at commit 722ab88
+(extracted sensor core, other blocks schematic, reltol 1e-6 in both decks). The channel
+errors are signed here (the bench prints their magnitude).
 
 ========  ========  ==================  ====================  ==========
 corner    temp C    channel error C     linearity error C     difference
 ========  ========  ==================  ====================  ==========
-tt        -40       +0.037              -0.047                0.084
-tt        27        -0.134              -0.135                0.001
-tt        125       +0.051              +0.084                0.033
-ss_cold   -40       -0.001              -0.071                0.070
-ff_hot    125       -0.151              -0.108                0.043
+tt        -40       -0.013              -0.021                0.007
+tt        27        -0.207              -0.204                0.003
+tt        125       +0.055              +0.064                0.009
+ss_cold   -40       -0.026              -0.030                0.003
+ff_hot    125       -0.146              -0.108                0.038
 ========  ========  ==================  ====================  ==========
 
-The earlier benches differed by about 0.33 C at each end at tt and by 0.34 C at ff_hot. The
-present benches differ from them in three ways: the channel reads the ADC's samples instead
-of a period mean that carries the kick, the linearity deck fits the settled level instead of
-averaging four periods before the filter has settled, and both run at reltol 1e-4 under gear
-instead of 1e-3 and 3e-4 under trap.
-
-The table comes from the benches at reltol 1e-4, before the present setting (Tolerances
-above), and has not been rerun. At the present setting the bench runs of ``make tolerance``
-at tt read a channel error of -0.207 C and a linearity error of -0.206 C at 27 C, and
-+0.048 C and +0.047 C at 125 C. The channel at -40 C and the ss_cold and ff_hot rows were not
-run at the present setting.
+The two benches agree within 0.04 C at every point that the channel rows run. At reltol
+1e-4 they differed by up to 0.084 C (tt, -40 C), and the earlier benches by about 0.33 C at
+each end at tt and by 0.34 C at ff_hot. The present benches differ from those in three ways:
+the channel reads the ADC's samples instead of a period mean that carries the kick, the
+linearity deck fits the settled level instead of averaging four periods before the filter
+has settled, and both run at reltol 1e-6 under gear instead of 1e-3 and 3e-4 under trap.
 
 Start-up
 --------

@@ -11,8 +11,8 @@ import numpy as np  # noqa: E402
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT / "model"))
-from fit import fit_line, read_sweep  # noqa: E402
-from linearity_post import filter_transfer  # noqa: E402
+from fit import fit_line  # noqa: E402
+from linearity_post import transfer  # noqa: E402
 
 NOMINAL_LOW_V = 0.330
 NOMINAL_SLOPE_V_PER_C = 6.55e-3
@@ -24,17 +24,13 @@ def main(argv):
         return 2
     folder, output = Path(argv[0]), Path(argv[1])
 
-    temperatures, amplifier = read_sweep(folder / "linearity_dc.dat")
-    points, gains, offsets = filter_transfer(folder / "filter_points.dat")
-    gain = np.polyval(np.polyfit(points, gains, 2), temperatures)
-    offset = np.polyval(np.polyfit(points, offsets, 2), temperatures)
-    out = offset + gain * amplifier
+    temperatures, out = transfer(folder)
     line = fit_line(temperatures, out)
     nominal = NOMINAL_LOW_V + NOMINAL_SLOPE_V_PER_C * (temperatures + 40)
 
     figure, (top, bottom) = plt.subplots(2, 1, figsize=(6, 5.5), sharex=True,
                                          gridspec_kw={"height_ratios": [3, 2]})
-    top.plot(temperatures, out, label="OUT, schematic")
+    top.plot(temperatures, out, label="OUT, extracted core, other blocks schematic")
     top.plot(temperatures, nominal, "--", label="nominal line")
     top.set_ylabel("OUT (V)")
     top.legend()

@@ -33,25 +33,27 @@ and every bench that reports degrees reads OUT through it.
 
 ## Results
 
-Figures from one `signoff run signoff/pitmon.toml` at the typical corner (tt, 1.8 V, 27 C
-unless a temperature is given), with the sensor core as its extracted layout and every other
-block as its schematic (transistors, estimated wire loads). doc/datasheet.rst gives the same
-figures at the ss_cold and ff_hot corners. CI runs every bench at every corner on each
-landing, and signoff/pending lists every row and part that is not met or not built yet.
+Figures from one `signoff run signoff/pitmon.toml` (commit 722ab88) at the typical corner
+(tt, 1.8 V, 27 C unless a temperature is given), with the sensor core as its extracted
+layout and every other block as its schematic (transistors, estimated wire loads). The core
+row is from `signoff run signoff/sensor_core.toml` (commit 2e9b72f) on the extracted core.
+doc/datasheet.rst gives the same figures at the ss_cold and ff_hot corners. CI runs every
+bench at every corner on each landing, and signoff/pending lists every row and part that is
+not met or not built yet.
 
 | row | bench | limit | tt figure |
 |---|---|---|---|
-| nonlinearity | linearity | at most 0.75 C | 0.124 C |
-| output_low | linearity | at least 0.25 V | 0.3297 V |
-| output_high | linearity | at most 1.55 V | 1.4115 V |
-| output_span | linearity | at least 1.0 V | 1.0818 V |
+| nonlinearity | linearity | at most 0.75 C | 0.165 C |
+| output_low | linearity | at least 0.25 V | 0.3299 V |
+| output_high | linearity | at most 1.55 V | 1.4112 V |
+| output_span | linearity | at least 1.0 V | 1.0813 V |
 | ina_nonlinearity | ina | at most 0.1 % | 0.00026 % |
 | noise (estimate) | noise | at most 0.1 C rms | 0.060 C rms |
 | supply_ripple | ripple | at most 0.25 C | 0.043 C |
 | pm_* (nine loops) | stability | at least 55 deg | 66.2 deg (filter op-amp B, phase 1) |
 | supply_current | power | at most 350 uA | 233.7 uA |
-| reading_typical | channel at -40, 27, 125 C | at most 2.0 C | 0.04, 0.13, 0.06 |
-| core_nonlinearity (sensor_core, extracted) | core | at most 0.4 C | 0.159 C |
+| reading_typical | channel at -40, 27, 125 C | at most 2.0 C | 0.01, 0.21, 0.05 |
+| core_nonlinearity (sensor_core, extracted) | core | at most 0.4 C | 0.118 C |
 
 The noise figure is an estimate: ngspice has no periodic noise analysis, so it adds a
 `.noise` run of the continuous-time path to the filter's sampled kT/C, the amplifier noise

@@ -214,16 +214,19 @@ Results
      - ss_cold
      - ff_hot
    * - core_nonlinearity, schematic (C)
-     - 0.159
-     - 0.127
-     - 0.133
+     - 0.118
+     - 0.119
+     - 0.116
    * - core_nonlinearity, extracted layout (C)
-     - 0.159
-     - 0.127
-     - 0.133
+     - 0.118
+     - 0.119
+     - 0.116
 
-The schematic figures come from ``signoff sim signoff/sensor_core.toml core --schematic``, the
-extracted ones from ``signoff run signoff/sensor_core.toml``. The limit is 0.4 C. That
+The schematic figures come from ``signoff sim signoff/sensor_core.toml core --schematic`` at
+commit 884d4ba, the extracted ones from ``signoff run signoff/sensor_core.toml`` at commit
+2e9b72f; the core deck did not change between them. The two agree to the printed digit:
+the drawn devices have the schematic's sizes (LVS), and the extracted wiring capacitance
+plays no part in a DC sweep. The limit is 0.4 C. That
 run passes DRC (KLayout and Magic), LVS and extraction with capacitance only, and the
 planted fault layout_open_emitter is caught by LVS. The block measures 175.7 x 69.1 um
 (12139 um2) and carries 454 fF of extracted wiring capacitance.

@@ -45,7 +45,7 @@ INTEGRATORS = ("xc_int_a", "xc_int_b")
 # first stage of every op-amp, whose outputs are the probes' drive nodes
 SEEDS = ("VBP", "VBC", "VOCM", "VOFF", "VAG", "INA_OUT", "OUT")
 FIRST_STAGES = ("xina.xa1", "xina.xa2", "xina.xa3", "xdac.xbuf", "xfilter.xamp_a", "xfilter.xamp_b")
-POWER_UP = "tran 1u 1m uic"
+POWER_UP = "tran 1u 300u uic"
 
 
 class BenchError(Exception):

@@ -60,8 +60,7 @@ core                                 VBP and VBC at their design levels
 
 The power-up run is a transient from zero in which VDD, VREF and CODE3 ramp in 20 us and
 the IREF sink follows VDD and loses its current below about 0.1 V on the pin, as in the
-channel bench. Its final levels (300 us, 1 ms in the stability bench for the integrators'
-10 Mohm loops) become the nodesets, through parameters and ``alterparam``, of VBP, VBC, VOCM,
+channel bench. Its final levels (after 300 us) become the nodesets, through parameters and ``alterparam``, of VBP, VBC, VOCM,
 VOFF, the amplifier's nets and the first stage of every op-amp. The DC decks also seed each
 op-amp's bias chain, without which the linearity sweep left the direct iteration near 57 C
 at the crossing. The sources keep their DC values for the analyses, which therefore see the
@@ -136,7 +135,7 @@ linearity filter runs are unchanged.
 Stability deck under the compensation fault
 -------------------------------------------
 
-The stability deck is seeded in the same way, from a 1 ms power-up in each phase. Under the
+The stability deck is seeded in the same way, from a power-up in each phase. Under the
 planted compensation fault (opamp_p's Miller capacitor at a tenth) the op-amps oscillate
 through the power-up, its last point is no operating point, and the direct iteration fails
 from it. Three starts were tried under the fault at ff_hot (schematic, ``signoff sim``):
@@ -157,3 +156,11 @@ integrators' 10 Mohm loops. The design's own runs never use that path: at tt, ss
 ff_hot and the four crossings of ``make crossings`` the stability logs hold no stepping line,
 and every margin is the same as with source stepping to the printed digit (lowest 66.21,
 72.48 and 56.82 deg at the three corners).
+
+The power-up first ran for 1 ms. Under the fault the oscillation made it slow: the fault run
+took 445 s of CI's wall time, and CI ran 31 minutes. It now runs for 300 us, as in the DC
+decks, and the fault run at ff_hot takes 158 CPU-s. The seeds then lie further from the
+operating point, but the design's runs still converge directly at the three corners and the
+four crossings. The margins moved by at most 0.06 deg (filter op-amp A, phase 2, ss_cold:
+84.43 to 84.37 deg), which is where, within the Newton tolerance, the integrators' 10 Mohm
+loops settle. Under the fault the figures at ff_hot are the same as with 1 ms.

@@ -43,7 +43,8 @@ Results
 -------
 
 Every bench ran and every row held at every crossing. The figures are from one
-``make crossings`` run (``signoff sim`` of each bench at each crossing, no mismatch).
+``make crossings`` run at commit b16188f (``signoff sim`` of each bench at each crossing, no
+mismatch, 37 CPU minutes).
 
 .. list-table::
    :header-rows: 1
@@ -57,52 +58,52 @@ Every bench ran and every row held at every crossing. The figures are from one
      - ss_hot_low_vdd_high_passives
    * - core nonlinearity, C (0.4)
      - core
-     - 0.124
-     - 0.138
-     - 0.142
-     - 0.127
+     - 0.115
+     - 0.119
+     - 0.116
+     - 0.119
    * - amplifier nonlinearity, % (0.1)
      - ina
-     - 0.0023
-     - 0.0029
-     - 0.0036
+     - 0.0024
+     - 0.0028
+     - 0.0035
      - 0.0015
    * - nonlinearity, C (0.75)
      - linearity
-     - 0.144
-     - 0.096
-     - 0.066
-     - 0.196
+     - 0.148
+     - 0.155
+     - 0.121
+     - 0.171
    * - lowest output, V (0.25)
      - linearity
-     - 0.3290
-     - 0.3298
      - 0.3291
-     - 0.3295
+     - 0.3299
+     - 0.3293
+     - 0.3298
    * - highest output, V (1.55)
      - linearity
-     - 1.4115
-     - 1.4115
+     - 1.4110
+     - 1.4112
      - 1.4099
-     - 1.4125
+     - 1.4118
    * - span, V (1.0)
      - linearity
-     - 1.0824
-     - 1.0817
-     - 1.0809
-     - 1.0830
+     - 1.0819
+     - 1.0813
+     - 1.0806
+     - 1.0820
    * - noise, C rms (0.1, estimate)
      - noise
+     - 0.053
+     - 0.066
+     - 0.066
      - 0.054
-     - 0.068
-     - 0.068
-     - 0.056
    * - supply ripple, C (0.25, aim 0.2)
      - ripple
-     - 0.066
-     - 0.144
-     - 0.196
-     - 0.115
+     - 0.093
+     - 0.138
+     - 0.195
+     - 0.111
    * - lowest phase margin, deg (55)
      - stability
      - 58.8
@@ -110,13 +111,14 @@ Every bench ran and every row held at every crossing. The figures are from one
      - 56.5
      - 70.5
 
-The lowest phase margin is that of filter op-amp B in phase 1 at each crossing. At the two
-fast, hot, low-supply crossings the ripple figure is the closest to its aim of 20 % margin
-under the limit, and the first channel missed the limit at ff_hot_low_vdd_low_passives
-(0.294 C), so that case is a row of the project's configuration (supply_ripple_low_vdd,
-ff_hot at 1.62 V, which is the same crossing). The first channel also failed the stability
-bench's log check at ff_hot_low_vdd_high_passives. Its operating points there now converge directly
-from a power-up run (Operating points reached only through gmin or source stepping).
+The lowest phase margin is that of filter op-amp B in phase 1 at each crossing. The ripple
+figure comes closest to its aim of 20 % margin under the limit at
+ff_hot_low_vdd_low_passives (0.195 C, 22 % under it), where the first channel missed the
+limit (0.294 C), so that case is a row of the project's configuration
+(supply_ripple_low_vdd, ff_hot at 1.62 V, which is the same crossing). The first channel
+also failed the stability bench's log check at ff_hot_low_vdd_high_passives. Its operating
+points there now converge directly from a power-up run (Operating points reached only
+through gmin or source stepping).
 
 Headroom
 --------

@@ -174,9 +174,9 @@ its bench and corner.
        500 iterations at zero supply. The stability deck falls back on source stepping only
        where its power-up does not settle, as under the planted compensation fault. The log
        check is unchanged.
-     - the logs of every bench at tt, ss_cold, ff_hot and ff, 125 C, 1.62 V with high
-       passives, and of the stability bench at the four crossings, hold no stepping line
-       (Operating points reached only through gmin or source stepping)
+     - the logs of every bench at tt, ss_cold and ff_hot, and of every bench of
+       ``make crossings`` at the four crossings, hold no stepping line (Operating points
+       reached only through gmin or source stepping)
    * - R7
      - Devices that must be saturated kept 3.5 to 14 mV above vdsat at the fast, hot,
        low-supply crossings.

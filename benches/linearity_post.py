@@ -14,6 +14,18 @@ HIGH_C = 125.0
 FILTER_TEMPERATURES = 3
 LEVEL_SPREAD_V = 1e-3
 
+# the nominal line at code 8, OUT = 0.330 V + 6.55 mV/C x (T + 40 C), through which a reading is taken
+NOMINAL_LOW_V = 0.330
+NOMINAL_SLOPE_V_PER_C = 6.55e-3
+
+
+def nominal_out(temperature_c):
+    return NOMINAL_LOW_V + NOMINAL_SLOPE_V_PER_C * (temperature_c - LOW_C)
+
+
+def nominal_reading(out_v):
+    return LOW_C + (out_v - NOMINAL_LOW_V) / NOMINAL_SLOPE_V_PER_C
+
 
 def filter_transfer(path):
     table = read_columns(path, 3)

@@ -6,16 +6,12 @@ import matplotlib
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
-import numpy as np  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT / "model"))
 from fit import fit_line  # noqa: E402
-from linearity_post import transfer  # noqa: E402
-
-NOMINAL_LOW_V = 0.330
-NOMINAL_SLOPE_V_PER_C = 6.55e-3
+from linearity_post import nominal_out, transfer  # noqa: E402
 
 
 def main(argv):
@@ -26,7 +22,7 @@ def main(argv):
 
     temperatures, out = transfer(folder)
     line = fit_line(temperatures, out)
-    nominal = NOMINAL_LOW_V + NOMINAL_SLOPE_V_PER_C * (temperatures + 40)
+    nominal = nominal_out(temperatures)
 
     figure, (top, bottom) = plt.subplots(2, 1, figsize=(6, 5.5), sharex=True,
                                          gridspec_kw={"height_ratios": [3, 2]})

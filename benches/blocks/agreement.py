@@ -9,17 +9,9 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 sys.path.insert(0, str(Path(__file__).resolve().parents[2] / "model"))
-from linearity_post import transfer  # noqa: E402
+from linearity_post import nominal_reading, transfer  # noqa: E402
 
-# the nominal line of the channel bench
-OUT_AT_LOW_V = 0.330
-SLOPE_V_PER_C = 0.00655
-LOW_C = -40.0
 FIGURE = re.compile(r"^(die_c|reading_c)\s*=\s*(\S+)", re.MULTILINE)
-
-
-def reading(out_v):
-    return LOW_C + (out_v - OUT_AT_LOW_V) / SLOPE_V_PER_C
 
 
 def channel_figures(folder):
@@ -39,7 +31,7 @@ def main(spec):
         temperatures, output = transfer(spec / "linearity" / corner)
         if not temperatures[0] <= die <= temperatures[-1]:
             raise SystemExit(f"{folder}: {die} C lies outside the linearity sweep")
-        linearity = reading(float(np.interp(die, temperatures, output)))
+        linearity = nominal_reading(float(np.interp(die, temperatures, output)))
         # the corner's own run and a run at its temperature are the same point
         rows[(corner, round(die, 3))] = (corner, die, channel - die, linearity - die)
     if not rows:

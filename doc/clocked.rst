@@ -190,7 +190,7 @@ figure                                         value
 P1 and P2 both above VDD/2 during the ramp     235 us
 all four phases above VDD/2 during the ramp    179 us
 lowest IREF                                    0 V
-OUT within 1 mV of its final level, after ramp 1.16 ms
+OUT within 1 mV of final level, after ramp     1.16 ms
 final OUT                                      0.7684 V
 CPU time                                       604 s
 =============================================  ========

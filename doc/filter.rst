@@ -200,7 +200,7 @@ clock_phases.sp     duty_p2_pct        48.8           48.4             48.9     
 clock_phases.sp     edge_max_ns        0.9            1.8              0.9                          schematic
 ==================  =================  =============  ===============  ===============  ==========  =========
 
-The rows come from the runs of ``make filter`` and ``make clocks`` on the present decks
+The rows come from the runs of ``make filter`` and ``make clocks`` at commit 15e9567
 (gear, the filter deck at reltol 1e-4, operating points from design levels). The ideal
 column holds the response of the capacitor ratios alone, or the target where one is set. The
 gain at 1 kHz is within 0.02 dB, f0 within 0.1 % and Q within 0.3 % of the ideal response,

@@ -58,13 +58,13 @@ channel, power                       itl1 500
 core                                 VBP and VBC at their design levels
 ===================================  ======================================================
 
-The power-up run is a transient from zero in which VDD, VREF and CODE3 ramp in 20 us and
-the IREF sink follows VDD and loses its current below about 0.1 V on the pin, as in the
-channel bench. Its final levels (after 300 us) become the nodesets, through parameters and ``alterparam``, of VBP, VBC, VOCM,
-VOFF, the amplifier's nets and the first stage of every op-amp. The DC decks also seed each
-op-amp's bias chain, without which the linearity sweep left the direct iteration near 57 C
-at the crossing. The sources keep their DC values for the analyses, which therefore see the
-same circuit as before.
+The power-up run is a transient from zero in which VDD, VREF and CODE3 ramp in 20 us and the
+IREF sink follows VDD and loses its current below about 0.1 V on the pin, as in the channel
+bench. Its final levels (after 300 us) become the nodesets, through parameters and
+``alterparam``, of VBP, VBC, VOCM, VOFF, the amplifier's nets and the first stage of every
+op-amp. The DC decks also seed each op-amp's bias chain, without which the linearity sweep
+left the direct iteration near 57 C at the crossing. The sources keep their DC values for
+the analyses, which therefore see the same circuit as before.
 
 The design levels are the clock generator and the code buffers at their logic levels in
 phase 2, VBP at VDD - 0.81 V and VBC at VDD - 0.925 V, VOFF at 0.3 V, and every opamp_p first
@@ -145,7 +145,8 @@ start                                 result under the fault at ff_hot
 ====================================  =================================================
 seeds, gmin stepping on               'Dynamic gmin stepping failed' in every analysis;
                                       the run gave no figure, so the fault was not caught
-seeds, power-up under gear            the same failure in phase 2
+seeds from a gear power-up            the same failure in phase 2 (gmin stepping
+                                      on)
 seeds, gmin stepping off              source stepping converges; every filter, A3 and
                                       follower margin falls below 0 deg
 ====================================  =================================================

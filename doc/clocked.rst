@@ -110,36 +110,46 @@ Both are written from the bench decks into build/tolerance, and the runs take th
 sensor core with the other blocks schematic. The CPU time is the sum over the runs of one
 signoff sim (two temperatures for the channel, the DC and filter decks for linearity).
 
+The variants in the table ran at commit 41ba25c, with the decks and the configuration of
+``make tolerance`` (signoff sim, one thread per ngspice run). The bench column is the CI
+sign-off run at commit dc9d142, whose decks are the same: the channel rows of
+reading_typical, the row supply_ripple_low_vdd, and the linearity and power benches at tt.
+
 =========================  ===============  ==========  ==========  ============
 figure                     run              bench       half step   tenth reltol
 =========================  ===============  ==========  ==========  ============
-channel.out_mean V         tt, 27 C         0.767496    0.767450    0.767519
-channel.reading_error_c    tt, 27 C         0.2068      0.2138      0.2032
-channel.out_mean V         tt, 125 C        1.411068    1.411177    1.410329
-channel.reading_error_c    tt, 125 C        0.0485      0.0652      0.0643
-ripple.shift_c             ff_hot, 1.62 V   0.1956      0.1971      0.1971
-linearity.out_min_v        tt               0.329854    0.329878    0.329869
-linearity.out_max_v        tt               1.411059    1.411076    1.411049
-linearity.span_v           tt               1.081206    1.081199    1.081180
-linearity.nonlinearity_c   tt               0.1591      0.1557      0.1626
-power.idd_ua               tt               233.70      233.73      233.74
+channel.out_mean V         tt, 27 C         0.767496    0.767451    0.767521
+channel.reading_error_c    tt, 27 C         0.2066      0.2136      0.2028
+channel.out_mean V         tt, 125 C        1.411109    1.411224    1.410369
+channel.reading_error_c    tt, 125 C        0.0547      0.0724      0.0582
+ripple.shift_c             ff_hot, 1.62 V   0.1947      0.1959      0.1960
+linearity.out_min_v        tt               0.329864    0.329885    0.329879
+linearity.out_max_v        tt               1.41117     1.41120     1.41117
+linearity.span_v           tt               1.08131     1.08131     1.08129
+linearity.nonlinearity_c   tt               0.1648      0.1615      0.1706
+power.idd_ua               tt               233.73      233.76      233.76
 =========================  ===============  ==========  ==========  ============
 
-=========  ======  ==========  ============
-CPU s      bench   half step   tenth reltol
-=========  ======  ==========  ============
-channel    1229    3104        3603
-ripple     166     337         402
-linearity  340     463         513
-power      51      117         128
-=========  ======  ==========  ============
+=========  ==========  ============
+CPU s      half step   tenth reltol
+=========  ==========  ============
+channel    2625        3122
+ripple     313         314
+linearity  409         475
+power      111         135
+=========  ==========  ============
 
 Every figure holds its limit at half the step and at a tenth of the reltol. The largest
 move is the channel's mean OUT at tt, 125 C at a tenth of the reltol: 0.74 mV lower
-(0.11 C), where the reading error changes sign (+0.048 to -0.064 C). At half the step it
-moved 0.11 mV (0.016 C). The linearity nonlinearity stays within 0.004 C of the bench, and
-the ripple shift reads 0.197 C at both, 21 % inside its limit of 0.25 C. The runs are those of
-``make tolerance`` at the present settings (signoff sim, one thread per ngspice run).
+(0.11 C), where the reading error changes sign (+0.055 to -0.058 C). At half the step it
+moved 0.12 mV (0.018 C). The linearity nonlinearity moves by 0.003 and 0.006 C, within the
+0.025 C to which the start of the filter deck's operating point resolves it (Operating
+points reached only through gmin or source stepping), and the ripple shift reads 0.196 C at
+both, 22 % inside its limit of 0.25 C.
+
+An earlier set of the same runs at commit b811aba, with the present tolerance settings but
+before A3 took its own sizes, moved the same way (channel at 125 C: 1.411068, 1.411177 and
+1.410329 V).
 
 Agreement of channel and linearity
 ----------------------------------

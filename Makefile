@@ -20,7 +20,7 @@ TOLERANCE_AT_channel := --corner tt --at temp=27,125
 # a3 runs opamp_p at sizes of its own
 A3_SIZES := $(shell sed -n 's/^xa3 .* opamp_p //p' circuits/ina.spice)
 
-.PHONY: all test pytest signoff pending channel ramp blocks opamps clocks filter codes crossings mismatch agreement offset headroom core-headroom tolerance tolerance-decks $(addprefix tolerance-,$(TOLERANCE_BENCHES)) lock clean layout layout-png
+.PHONY: all test pytest signoff pending channel model-sweep ramp blocks opamps clocks filter codes crossings mismatch agreement offset headroom core-headroom tolerance tolerance-decks $(addprefix tolerance-,$(TOLERANCE_BENCHES)) lock clean layout layout-png
 
 all: test
 
@@ -45,7 +45,7 @@ layout-png: doc/sensor_core_layout.png
 doc/sensor_core_layout.png: $(LAYOUT) doc/plot_layout.py
 	$(PYTHON_EXE) doc/plot_layout.py build/layout/sensor_core.gds $@
 
-core-headroom:
+core-headroom: layout
 	$(SIGNOFF) sim signoff/crossings/core_headroom.toml core_headroom --schematic -j 2 --out build/signoff/core-headroom \
 	  --corner tt,ss_cold,ff_hot,ss_cold_low_passives,ff_hot_low_vdd_high_passives,ff_hot_low_vdd_low_passives,ss_hot_low_vdd_high_passives
 
@@ -55,8 +55,14 @@ pending:
 lock:
 	$(SIGNOFF) lock
 
-channel:
+channel: layout
 	$(SIGNOFF) sim signoff/pitmon.toml channel --corner tt
+
+# outside ci: the model's sweep at every code, with the parameters of the model bench at tt
+model-sweep: layout
+	$(SIGNOFF) sim signoff/pitmon.toml model --corner tt --out build/signoff/model-sweep
+	$(PYTHON) benches/blocks/model_sweep.py build/signoff/model-sweep/spec/model/tt --out build/model-sweep > build/model-sweep.txt
+	mv build/model-sweep.txt doc/model_sweep_tt.txt
 
 ramp:
 	$(BLOCK_RUN) benches/blocks/supply_ramp.sp tt 27 1.8
@@ -95,11 +101,11 @@ codes:
 	  done; \
 	done
 
-crossings:
+crossings: layout
 	benches/crossings.sh $(JOBS)
 
 # outside ci: mismatch samples of the linearity bench at tt, seeds 1 to SAMPLES
-mismatch:
+mismatch: layout
 	$(SIGNOFF) sim signoff/pitmon.toml linearity --corner tt --samples $(SAMPLES) --out build/signoff/mismatch -j $(JOBS); \
 	status=$$?; $(PYTHON) benches/blocks/mismatch_table.py build/signoff/mismatch/spec/values.csv || exit 1; exit $$status
 
@@ -110,7 +116,7 @@ agreement:
 offset:
 	$(PYTHON) benches/blocks/offset.py --samples 200 --jobs $(JOBS) --out build/blocks/offset
 
-headroom: core-headroom
+headroom: layout core-headroom
 	$(PYTHON) benches/blocks/headroom.py --jobs $(JOBS) --out build/blocks/headroom
 
 # outside ci: the clocked benches at tt (ripple at ff_hot, 1.62 V) as they stand, with every step
@@ -119,7 +125,7 @@ tolerance: $(addprefix tolerance-,$(TOLERANCE_BENCHES))
 
 tolerance-decks:
 	@mkdir -p $(TOLERANCE)
-	@for deck in channel ripple power linearity_filter; do \
+	@for deck in channel channel_settled ripple power linearity_filter; do \
 	  for change in half_step tenth_reltol; do \
 	    $(PYTHON) benches/tolerance_variant.py $$change benches/$$deck.sp $(TOLERANCE)/$${deck}_$$change.sp || exit 1; \
 	  done; \

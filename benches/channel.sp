@@ -1,6 +1,4 @@
 pitmon channel
-.include circuits/ina.spice
-.include circuits/pitmon.spice
 
 * supply ramp, with the reference, bias current and pins following it
 vdd VDD 0 pwl(0 0 20u {vdd})

@@ -6,15 +6,28 @@ biref IREF 0 i=2u*min(v(VDD)/{vdd}, 1)*(1 - exp(-max(v(IREF), 0)/25m))
 rref IREF 0 50meg
 vref vref_source 0 dc 0.9 pwl(0 0 20u 0.9)
 rvref vref_source VREF 100
-vcode3 code3_source 0 dc {vdd} pwl(0 0 20u {vdd})
+.param code=8
+vcode3 code3_source 0 dc {vdd*bit3} pwl(0 0 20u {vdd*bit3})
 rcode3 code3_source CODE3 1k
-rcode2 CODE2 0 1k
-rcode1 CODE1 0 1k
-rcode0 CODE0 0 1k
+vcode2 code2_source 0 dc {vdd*bit2} pwl(0 0 20u {vdd*bit2})
+rcode2 code2_source CODE2 1k
+vcode1 code1_source 0 dc {vdd*bit1} pwl(0 0 20u {vdd*bit1})
+rcode1 code1_source CODE1 1k
+vcode0 code0_source 0 dc {vdd*bit0} pwl(0 0 20u {vdd*bit0})
+rcode0 code0_source CODE0 1k
 
-* core, dac and amplifier
+* core and dac
 xcore VDD 0 IREF E1 E8 VBP VBC sensor_core
 xdac VDD 0 VBP VBC VREF CODE0 CODE1 CODE2 CODE3 VOCM VAG VOFF offset_dac
+
+* under mismatch the clock generator and the filter are placed unpowered ahead of the amplifier,
+* in the order of the filter deck, so that each block takes the same draws in both decks. The
+* bench leaves them out where mismatch is off, since they treble the sweep's cpu time.
+xclock DEAD DEAD DEAD DEAD DEAD DEAD DEAD DEAD DEAD DEAD DEAD clock_gen
+xfilter DEAD DEAD DEAD DEAD DEAD DEAD DEAD DEAD DEAD DEAD DEAD DEAD DEAD DEAD DEAD filter
+rdead DEAD 0 1
+
+* amplifier
 xina VDD 0 VBP VBC E1 E8 VOCM VOFF INA_OUT ina
 cw_e1 E1 0 30f
 cw_e8 E8 0 30f
@@ -47,9 +60,10 @@ while piece_start le 125
   reset
   * the output moves by less than reltol 1e-3 resolves from one point to the next
   option reltol=1e-8 vntol=1e-10 abstol=1e-15
-  save $seed_nodes
+  save $seed_nodes v(e1) v(e8)
   dc temp $&piece_start $&piece_end 1
   wrdata linearity_dc.dat v(ina_out)
+  wrdata linearity_input.dat v(e1)-v(e8)
   let index = 1
   foreach node $seed_nodes
     set name = $seed_names[$&index]

@@ -7,6 +7,7 @@ biref IREF 0 i=2u*min(v(VDD)/{vdd}, 1)*(1 - exp(-max(v(IREF), 0)/25m))
 rref IREF 0 50meg
 vref vref_source 0 dc 0.9 ac 0 pwl(0 0 20u 0.9)
 rvref vref_source VREF 100
+.param code=8
 vcode3 code3_source 0 dc {vdd} pwl(0 0 20u {vdd})
 rcode3 code3_source CODE3 1k
 rcode2 CODE2 0 1k

@@ -39,6 +39,40 @@ level to them with the poles that the capacitor ratios set (decay 0.98279 a peri
 The ripple bench compares the quiet and the rippled channel at the same instants over the
 last 0.5 ms.
 
+One filter a sample
+-------------------
+
+The linearity filter deck drives one filter instance at each input level in turn (0.5 V,
+then 1.2 V behind 100 ohm), so that under mismatch the settled transfer is that of one
+filter, as on a chip. At each temperature a six-period run at the low level finds the
+virtual grounds, and each level then runs for 20 periods from its predicted state. The fit
+reads the samples of periods 2 to 19. Every transient has a 50 ns step limit and a time
+point at each sample instant (Filter samples jittered at the hot end). The model and trim
+benches run the same deck.
+
+Under mismatch every device draws its own values in the order in which the netlist expands
+it. The DC and code decks therefore place the clock generator and the filter unpowered
+ahead of the amplifier, in the filter deck's order, so that the core, the DAC, the clock
+generator, the filter and the amplifier of one sample take the same draws in every deck of
+a bench. The unpowered blocks treble the DC sweep's CPU time (5.8 s to 25.6 s at tt), so the
+benches leave them out where mismatch is off, where the order does not matter.
+
+The window was checked against a 300-period run of the filter deck at tt, 125 C and a 1.2 V
+input (extracted sensor core, before the step limit and the sample time points were added), whose fit over periods 2 to 299 and over 200 to 299 agree
+within 1.3 uV. Fits over the first N periods read, against it:
+
+====================  ======  ======  ======  ======  ======  ======
+N                     18      20      22      24      26      30
+====================  ======  ======  ======  ======  ======  ======
+error, first run mV   -0.68   +0.12   +0.26   +0.15   -0.16   +0.02
+error, second run mV  -0.47   -0.13   +0.08   +0.11   -0.01   -0.09
+====================  ======  ======  ======  ======  ======  ======
+
+The two runs differ only in where the virtual grounds were read (23.4 us and 21.4 us). From
+20 periods on the error stays within 0.26 mV (0.04 C), the scatter of the Newton error that
+the samples carry. Eighteen periods left too little of the decay to separate it from the
+settled level.
+
 Tolerances
 ----------
 

@@ -14,10 +14,14 @@ from linearity_post import nominal_reading, transfer  # noqa: E402
 FIGURE = re.compile(r"^(die_c|reading_c)\s*=\s*(\S+)", re.MULTILINE)
 
 
+# a command bench logs its figures to command.log, and a deck bench to run.log
 def channel_figures(folder):
-    found = dict(FIGURE.findall((folder / "run.log").read_text()))
+    logs = [log for log in (folder / "command.log", folder / "run.log") if log.exists()]
+    if not logs:
+        raise SystemExit(f"{folder}: no command.log or run.log")
+    found = dict(FIGURE.findall(logs[0].read_text()))
     if set(found) != {"die_c", "reading_c"}:
-        raise SystemExit(f"{folder}/run.log: die_c or reading_c missing")
+        raise SystemExit(f"{logs[0]}: die_c or reading_c missing")
     return float(found["die_c"]), float(found["reading_c"])
 
 

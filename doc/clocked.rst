@@ -5,9 +5,9 @@ Six decks run the switched-capacitor filter with its clock generator: the channe
 power and linearity filter decks, and the block decks clock_phases.sp and
 filter_response.sp. A seventh, supply_ramp.sp, takes the channel through a 1 ms supply ramp
 (``make ramp``). Every one integrates with method=gear, because the trapezoidal rule rings
-on the switch edges. The channel and linearity filter decks read a settled level and run at
-reltol 1e-6 (Tolerances below), and the filter block deck reads one at reltol 1e-4. The
-others keep the default reltol. The channel, ripple and linearity filter decks use the KLU
+on the switch edges. The channel decks read a settled level and run at reltol 1e-6, the
+linearity filter deck at 1e-5 under a 50 ns step limit (Tolerances below), and the filter
+block deck reads one at reltol 1e-4. The others keep the default reltol. The channel, ripple and linearity filter decks use the KLU
 solver, which took 14 % less CPU time than the default solver in a 0.2 ms channel run at tt.
 
 Sampling instant
@@ -185,6 +185,23 @@ An earlier set of the same runs at commit b811aba, with the present tolerance se
 before A3 took its own sizes, moved the same way (channel at 125 C: 1.411068, 1.411177 and
 1.410329 V).
 
+The linearity filter deck, with one filter a sample, the 50 ns step limit and a time point at
+every sample instant, was run at reltol 1e-6 (trtol 700) and at 1e-5 (trtol 700) at tt and
+ss_cold (extracted sensor core, other blocks schematic). The fitted settled levels of the
+1e-5 runs differ from those at 1e-6 by
+
+=========  ============  ============  ============  ============  ============  ============
+corner     27 C, 0.5 V   27 C, 1.2 V   -40 C, 0.5 V  -40 C, 1.2 V  125 C, 0.5 V  125 C, 1.2 V
+=========  ============  ============  ============  ============  ============  ============
+tt         -57 uV        -1 uV         +10 uV        -57 uV        -117 uV       -103 uV
+ss_cold    +92 uV        -4 uV         -37 uV        +31 uV        -59 uV        -58 uV
+=========  ============  ============  ============  ============  ============  ============
+
+at 122 and 96 CPU s against about 220 s. The largest change is 0.018 C, within the scatter of
+the settled-level fit (One filter a sample), so the deck runs at reltol 1e-5. Before the
+step limit the samples jittered at the hot end, and the moves of up to 0.36 mV seen at 1e-5
+(Settled filter level carried the Newton tolerance) included that jitter.
+
 Agreement of channel and linearity
 ----------------------------------
 
@@ -219,6 +236,29 @@ The channel and power benches ramp VDD in 20 us and VREF with it, start CLK at 2
 amplitude that follows VDD, and hold CODE3 at VDD. IREF is drawn by a bench sink of 2 uA that
 scales with VDD and loses its current below about 0.1 V on the pin, so no node is pulled
 under ground while the core is off.
+
+Only the channel runs at a corner's own temperature (tt at 27 C, ss_cold at -40 C, ff_hot at
+125 C) start from the supply ramp, because they are the ones that show start-up. The others
+(tt at -40 and 125 C) start from the settled state in benches/channel_settled.sp, and the
+command bench benches/channel.py picks the deck from the corner and the temperature. The
+settled deck powers the channel up for its bias, DAC and amplifier levels, predicts the
+filter's state by charge balance and then runs twice for ten periods. Each run reads OUT and
+integrator_a at every ADC instant and solves each integrator's charge balance over the
+periods for the state at which neither moves, and the next run starts there. A 64-period run
+follows, and the reading is the mean of its last 20 samples, as in the ramp deck. At tt the
+two starts agree (signoff sim, extracted core, other blocks schematic):
+
+=========  ===================  ===================  ==========  ==========
+temp       out_mean, ramp       out_mean, settled    ramp CPU s  settled s
+=========  ===================  ===================  ==========  ==========
+-40 C      0.3299119 V          0.3299177 V          954         114
+125 C      1.4111085 V          1.4111148 V          485         60
+=========  ===================  ===================  ==========  ==========
+
+The 6 uV between them is 0.001 C. In 300-period scratch runs from the settled start every
+sample lay within 7.6 uV (-40 C) and 4 uV (125 C) of the level after 300 periods. The settled
+deck at 125 C reads 1.4112445 V at half the step and 1.410375 V at a tenth of the reltol,
+within 0.02 mV of the ramp deck's variants in the table under Tolerances.
 
 Between about 0.3 and 1.0 V of VDD the clock generator's phases overlap, because its gates
 have no valid logic levels there. During a 1 ms ramp this lasted 157 us, and at 558 us all

@@ -201,3 +201,60 @@ its bench and corner.
        of 2 for each of the two, to the estimate. Its log and figures give the pnp and poly
        resistor noise by the kit model names, which survive extraction.
      - noise row (noise_pnp_uv and noise_poly_uv beside noise_c_rms)
+
+Review of the drawn core
+------------------------
+
+The channel with its sensor core drawn and extracted was reviewed against the work that
+remained (model, trim, logic and flow). The review read the circuits, the layout script, the
+benches and the records, and ran an offset operating point over 64 further seeds, the
+stability and ripple benches at four crossings, the clocked channel at ss, 1.62 V with high
+passives, and a co-simulation probe. The findings below are those taken with the model and
+the trim. D4, D5 and D7 concern the control logic and the sampling window that it shares,
+and are taken with the logic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 36 8 34 30
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - D1
+     - A trim that searches the code by operating points cannot see the filter, which has no
+       DC operating point. The filter's own offset at OUT (2.9 mV sigma in the offset record,
+       0.44 C) would leave about one run in six of eight samples above 1.5 C, and a chip sees
+       only OUT.
+     - medium
+     - The trim bench reads OUT at 25 C as a chip would: the amplifier's operating point at
+       each code carried through the same sample's settled filter transfer. It takes the code
+       nearest the nominal line, confirms the reading at that code in the sweep, then sweeps
+       -40 to 125 C at that code. The model carries the same procedure as a task.
+     - trimmed_error over 8 samples (bench trim); the model bench's trim_code and
+       trim_abs_error_c at each corner
+   * - D2
+     - The linearity filter deck built one transfer from two filter instances, so under
+       mismatch its gain and offset mixed two filters' offsets, about 1.27 times the true
+       filter sigma, with a span error that no chip has.
+     - medium
+     - One filter instance is driven at both input levels in turn. The DC and code decks
+       place the clock generator and the filter unpowered ahead of the amplifier under
+       mismatch, so that every deck of a bench draws the same sample (Clocked testbenches,
+       One filter a sample).
+     - ``make mismatch``, 32 samples, recorded beside the earlier run in the offset page
+   * - D3
+     - CI took 26 minutes and 138 CPU minutes before the model and the trim. A channel run
+       cost 9.6 CPU minutes and the linearity filter deck 4.7.
+     - medium
+     - Only the channel runs at a corner's own temperature start from the supply ramp, and
+       the others start from the settled state. The linearity filter deck runs at reltol
+       1e-5 under a 50 ns step limit, at about half its former cost. The model and trim
+       benches each run the sample's filter deck once and use it for every step.
+     - CPU time of each bench in the CI run (Clocked testbenches, CPU time in CI)
+   * - D6
+     - On a fresh clone ``make channel`` stopped on a missing build/layout/sensor_core.mag.
+     - medium
+     - Every make target that simulates the drawn core depends on the layout target.
+     - the README's two commands on a fresh clone, in that order

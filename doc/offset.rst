@@ -304,6 +304,80 @@ The lowest outputs of the 29 samples common to both runs agree within 0.3 mV, an
    31, 0.2953, 1.3742
    32, 0.3458, 1.4137
 
+The run above used the earlier linearity filter deck, whose two filter instances took the
+two input levels, so under mismatch its transfer mixed the offsets of two filters. The deck
+now drives one filter at both levels in turn (Clocked testbenches, One filter a sample), and
+``make mismatch`` was run again at commit d43938c (linearity bench, tt, seeds 1 to 32,
+extracted sensor core, other blocks schematic). Every sample ran, and no log holds a stepping
+line. The nominal run gave 0.3299 V and 1.4111 V, 1.0812 V of span and 0.161 C of
+nonlinearity.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 14 14 20 20
+
+   * - figure
+     - mean (V)
+     - sigma (mV)
+     - mean - 3 sigma (V)
+     - mean + 3 sigma (V)
+   * - lowest output
+     - 0.3299
+     - 18.1
+     - 0.2756
+     - 0.3842
+   * - highest output
+     - 1.4094
+     - 17.0
+     - 1.3585
+     - 1.4604
+
+The input-referred offset sigma is 0.504 mV (2.76 C), against 0.549 mV in the run above. The
+filter's own offset at OUT (lowest output less amplifier output at -40 C) has a sigma of
+2.33 mV, against 2.9 mV from two instances, close to the factor of 1.27 that the mix of two
+filters predicts. The amplifier's DC output at -40 C has a sigma of 18.3 mV. The extreme
+samples are 0.2955 V (seed 25) and 1.4471 V (seed 4), and the largest nonlinearity of a
+sample is 0.230 C (seed 14). With a code step of 7.97 mV (1.22 C, Channel model) the codes
+move the reading at 27 C from -9.9 to +8.3 C, which is 3.6 and 3.0 sigma of the untrimmed
+offset.
+
+.. csv-table:: Lowest and highest output per sample, one filter a sample (V)
+   :header: sample, lowest, highest
+   :widths: 10, 15, 15
+
+   1, 0.3139, 1.4020
+   2, 0.3475, 1.4325
+   3, 0.3325, 1.4116
+   4, 0.3764, 1.4471
+   5, 0.3447, 1.4164
+   6, 0.3576, 1.4438
+   7, 0.3207, 1.3958
+   8, 0.3524, 1.4192
+   9, 0.3453, 1.4087
+   10, 0.3435, 1.4192
+   11, 0.3403, 1.4176
+   12, 0.3304, 1.4101
+   13, 0.3258, 1.3953
+   14, 0.3303, 1.4196
+   15, 0.3048, 1.3760
+   16, 0.3415, 1.4178
+   17, 0.3172, 1.3994
+   18, 0.3111, 1.3966
+   19, 0.3267, 1.4110
+   20, 0.3409, 1.4150
+   21, 0.3540, 1.4398
+   22, 0.3231, 1.4076
+   23, 0.3262, 1.4091
+   24, 0.3024, 1.3856
+   25, 0.2955, 1.3820
+   26, 0.3041, 1.3834
+   27, 0.3362, 1.4222
+   28, 0.3088, 1.3938
+   29, 0.3230, 1.4028
+   30, 0.3335, 1.4095
+   31, 0.3252, 1.4112
+   32, 0.3210, 1.3995
+
 Headroom
 --------
 

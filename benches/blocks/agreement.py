@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
-"""Channel against linearity: each channel run's signed reading error beside the linearity
-bench's transfer read through the same nominal line at the same temperature and corner."""
+"""Channel against linearity and model: each channel run's signed reading error beside the
+linearity bench's transfer and the model bench's sweep, each read through the same nominal
+line at the same temperature and corner."""
 import re
 import sys
 from pathlib import Path
@@ -25,6 +26,18 @@ def channel_figures(folder):
     return float(found["die_c"]), float(found["reading_c"])
 
 
+# the model bench's sweep, temperature and the model's out in its first two columns
+def model_reading(spec, corner, die):
+    path = spec / "model" / corner / "model_sweep.dat"
+    try:
+        table = np.loadtxt(path, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise SystemExit(f"{path}: {error}") from None
+    if table.shape[1] < 2 or not table[0, 0] <= die <= table[-1, 0]:
+        raise SystemExit(f"{path}: no model sweep through {die} C")
+    return nominal_reading(float(np.interp(die, table[:, 0], table[:, 1])))
+
+
 def main(spec):
     rows = {}
     for folder in sorted((spec / "channel").iterdir()):
@@ -36,13 +49,16 @@ def main(spec):
         if not temperatures[0] <= die <= temperatures[-1]:
             raise SystemExit(f"{folder}: {die} C lies outside the linearity sweep")
         linearity = nominal_reading(float(np.interp(die, temperatures, output)))
+        model = model_reading(spec, corner, die)
         # the corner's own run and a run at its temperature are the same point
-        rows[(corner, round(die, 3))] = (corner, die, channel - die, linearity - die)
+        rows[(corner, round(die, 3))] = (corner, die, channel - die, linearity - die, model - die)
     if not rows:
         raise SystemExit(f"{spec}/channel: no runs")
-    print(f"{'corner':8}  {'temp C':>6}  {'channel error C':>15}  {'linearity error C':>17}  {'difference':>10}")
-    for corner, die, channel, linearity in (rows[key] for key in sorted(rows)):
-        print(f"{corner:8}  {die:6.0f}  {channel:+15.3f}  {linearity:+17.3f}  {abs(channel - linearity):10.3f}")
+    print(f"{'corner':8}  {'temp C':>6}  {'channel error C':>15}  {'linearity error C':>17}  {'difference':>10}"
+          f"  {'model error C':>13}  {'model less channel':>18}")
+    for corner, die, channel, linearity, model in (rows[key] for key in sorted(rows)):
+        print(f"{corner:8}  {die:6.0f}  {channel:+15.3f}  {linearity:+17.3f}  {abs(channel - linearity):10.3f}"
+              f"  {model:+13.3f}  {model - channel:+18.3f}")
 
 
 if __name__ == "__main__":

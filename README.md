@@ -62,12 +62,13 @@ folded by the sampler and the filter op-amps' own noise, by formula.
 ## Set-up
 
 The project needs ngspice 45, the SKY130 kit under `$PDK_ROOT` (sky130A), Magic, netgen and
-KLayout for the drawn core, GNU make, Python 3 with NumPy and pytest, and `signoff`, the
-sign-off tool installed on the machine. Only a last line of `SIGNOFF PASS` from
+KLayout for the drawn core, Icarus Verilog 13 (`iverilog -g2012` and `vvp`) for the channel
+model, GNU make, Python 3.11 or later with NumPy and pytest, and `signoff`, the sign-off tool
+installed on the machine. Only a last line of `SIGNOFF PASS` from
 `signoff run` is a sign-off. `SIGNOFF OPEN` means that every failing item is listed in
 signoff/pending.
 
-    make channel      # the whole channel, clocked, at tt (-40, 27 and 125 C side by side, about 10 CPU minutes each)
+    make channel      # the whole channel, clocked, at tt: 27 C from the supply ramp (about 10 CPU minutes), -40 and 125 C from the settled state
     make test         # pytest, the core's layout, signoff run on every configuration in signoff/, then signoff/pending
 
 Runs outside CI, whose results are recorded in doc/:
@@ -76,6 +77,7 @@ Runs outside CI, whose results are recorded in doc/:
 |---|---|---|
 | `make layout`, `make layout-png` | the sensor core's Magic script into build/layout, and its plot | doc/sensor_core.rst |
 | `make mismatch` | the linearity bench at tt with 32 mismatch samples | doc/offset.rst |
+| `make model-sweep` | the model bench at tt, then the model's 1 C sweep at each of the 16 codes | doc/model.rst |
 | `make offset` | 200 mismatch operating points of the front end, offset by block | doc/offset.rst |
 | `make headroom` | vds less vdsat of every device that must be saturated, at the corners and crossings | doc/crossings.rst |
 | `make crossings` | each block's shortest bench at the four crossings of signoff/crossings | doc/crossings.rst |
@@ -92,7 +94,7 @@ Runs outside CI, whose results are recorded in doc/:
 | layout/ | sensor_core.tcl, the Magic script that draws the sensor core from the kit's device generators |
 | benches/ | ngspice decks and command benches of the signoff rows, their post scripts |
 | benches/blocks/ | block decks and scripts for the op-amp, clock, filter, offset and headroom runs |
-| model/fit.py | best-fit extractor: largest deviation from the least-squares line, in degrees |
+| model/ | pitmon_channel.sv, the real-number channel model, with its sweep and trim bench pitmon_sweep.sv and model.py, which builds and runs it; fit.py, the best-fit extractor |
 | signoff/ | configurations, the locked limits, pending; signoff/crossings holds the crossing corners, outside CI |
 | tests/ | pytest cases; tests/cases holds inputs that the project writes, tests/faults the planted faults |
 | doc/ | datasheet, design review, block pages, crossing and clocked-bench records, design failures |
@@ -101,9 +103,9 @@ Runs outside CI, whose results are recorded in doc/:
 |---|---|
 | schematic | circuits/*.spice |
 | layout script (sensor core) | layout/sensor_core.tcl |
-| model | not built yet (the best-fit extractor is model/fit.py) |
+| model | model/pitmon_channel.sv (Icarus Verilog 13, -g2012) |
 | logic | not built yet |
-| benches | benches/*.sp, benches/linearity.py, benches/stability.py |
+| benches | benches/*.sp, and the command benches linearity.py, stability.py, channel.py, model.py and trim.py |
 
 ## Departures from the block table
 

@@ -140,10 +140,14 @@ def test_agreement_reads_the_printed_figures(tmp_path):
         "".join(f"{t} {0.330 + 0.00655 * (t + 40)}\n" for t in range(-40, 126)))
     (linearity / "filter_points.dat").write_text(
         "".join(f"{t} {v} {v}\n" for t in (27, -40, 125) for v in (0.5, 1.2)))
+    model = spec / "model" / "tt"
+    model.mkdir(parents=True)
+    (model / "model_sweep.dat").write_text(
+        "".join(f"{t} {0.330 + 0.00655 * (t + 40)}\n" for t in range(-40, 126)))
     folder = spec / "channel" / "tt_temp_125.0"
     folder.mkdir(parents=True)
     (folder / "command.log").write_text(result.stdout)
     agreement = subprocess.run([sys.executable, str(ROOT / "benches" / "blocks" / "agreement.py"), str(spec)],
                                capture_output=True, text=True)
     assert agreement.returncode == 0, agreement.stderr
-    assert agreement.stdout.splitlines()[1].split() == ["tt", "125", "+0.055", "+0.000", "0.055"]
+    assert agreement.stdout.splitlines()[1].split() == ["tt", "125", "+0.055", "+0.000", "0.055", "+0.000", "-0.055"]

@@ -88,12 +88,14 @@ of the results below).
 Results
 -------
 
-Every figure below comes from one ``signoff run signoff/pitmon.toml`` (commit 722ab88) on
-this netlist: the extracted sensor core with the schematics of every other block. tt is 1.8 V and 27 C,
-ss_cold the slow process at 1.62 V and -40 C with high resistors and capacitors, ff_hot the
-fast process at 1.98 V and 125 C with low ones. The channel bench runs at the corner's own
-temperature except where a temperature is given. The core row is from
-``signoff run signoff/sensor_core.toml`` (commit 2e9b72f, extracted core alone).
+Every figure below comes from one run of .ci/run on a clean clone at commit d6a245d, whose
+``signoff run signoff/pitmon.toml`` simulates this netlist: the extracted sensor core with
+the schematics of every other block. tt is 1.8 V and 27 C, ss_cold the slow process at
+1.62 V and -40 C with high resistors and capacitors, ff_hot the fast process at 1.98 V and
+125 C with low ones. The channel bench runs at the corner's own temperature except where a
+temperature is given. The core row is from ``signoff run signoff/sensor_core.toml`` in the
+same run (extracted core alone). The model row compares the real-number model with the
+transistors (Channel model), and the trim row is a stretch row over 8 mismatch samples.
 
 .. list-table::
    :header-rows: 1
@@ -108,27 +110,33 @@ temperature except where a temperature is given. The core row is from
    * - nonlinearity (C)
      - linearity
      - at most 0.75
-     - 0.165
+     - 0.161
      - 0.171
-     - 0.134
+     - 0.137
    * - lowest output (V)
      - linearity
      - at least 0.25
      - 0.3299
      - 0.3298
-     - 0.3293
+     - 0.3295
    * - highest output (V)
      - linearity
      - at most 1.55
-     - 1.4112
+     - 1.4111
      - 1.4118
-     - 1.4100
+     - 1.4098
    * - output span (V)
      - linearity
      - at least 1.0
-     - 1.0813
+     - 1.0812
      - 1.0820
-     - 1.0807
+     - 1.0803
+   * - lowest and highest output, 8 samples (V)
+     - linearity
+     - 0.25 to 1.55
+     - 0.3139, 1.4471
+     -
+     -
    * - amplifier nonlinearity (%)
      - ina
      - at most 0.1
@@ -162,7 +170,7 @@ temperature except where a temperature is given. The core row is from
    * - reading error at -40, 27, 125 C (C)
      - channel
      - at most 2.0 (tt)
-     - 0.01, 0.21, 0.05
+     - 0.01, 0.21, 0.06
      -
      -
    * - reading error at the corner (C)
@@ -171,6 +179,18 @@ temperature except where a temperature is given. The core row is from
      - 0.21
      - 0.03
      - 0.15
+   * - model against the transistors (C)
+     - model
+     - at most 0.2
+     - 0.041
+     - 0.045
+     - 0.015
+   * - error after the one-point trim, worst of 8 samples (C)
+     - trim
+     - at most 1.5 (stretch)
+     - 1.13
+     -
+     -
    * - sensor core nonlinearity (C)
      - core
      - at most 0.4
@@ -194,7 +214,8 @@ Mismatch
 --------
 
 ``make mismatch`` ran the linearity bench at tt with 32 fixed-seed mismatch samples (seeds 1
-to 32, commit 8915c31, extracted core, other blocks schematic), and every sample ran.
+to 32, commit d43938c, extracted core, other blocks schematic), with one filter instance a
+sample, and every sample ran.
 
 .. list-table::
    :header-rows: 1
@@ -206,19 +227,19 @@ to 32, commit 8915c31, extracted core, other blocks schematic), and every sample
      - mean - 3 sigma (V)
      - mean + 3 sigma (V)
    * - lowest output
-     - 0.3273
-     - 19.7
-     - 0.2682
-     - 0.3864
+     - 0.3299
+     - 18.1
+     - 0.2756
+     - 0.3842
    * - highest output
-     - 1.4095
-     - 18.9
-     - 1.3527
-     - 1.4663
+     - 1.4094
+     - 17.0
+     - 1.3585
+     - 1.4604
 
-Both ends lie inside the 0.25 to 1.55 V window. The sigma of the lowest output is 0.549 mV
-(3.01 C) referred to the PTAT difference, at the plan's 0.55 mV, and the code range of
--10.4 to +9.1 C covers 3.4 sigma on the low side and 3.0 sigma on the high side. The
+Both ends lie inside the 0.25 to 1.55 V window. The sigma of the lowest output is 0.504 mV
+(2.76 C) referred to the PTAT difference, within the plan's 0.55 mV, and the 16 codes move
+the reading at 27 C from -9.9 to +8.3 C, 3.6 and 3.0 sigma of it. The
 operating points of the front end (``make offset``, schematic, tt, 27 C) divide the offset
 by block:
 
@@ -253,6 +274,53 @@ by block:
 
 The offset page gives every sample and compares the two runs.
 
+One-point trim
+--------------
+
+The offset code is trimmed once at a known die temperature of 25 C. The chip reads OUT at
+each code and keeps the code whose reading through the nominal line is nearest 25 C, and the
+reading at that code is confirmed. The trim bench does this on transistors for each mismatch
+sample: the amplifier's operating point at each code, carried through the same sample's
+settled filter transfer, then the sweep from -40 to 125 C at the chosen code. The table is
+from the CI run above (tt, seeds 1 to 8).
+
+======  ====  ================  ===============  ====================
+sample  code  untrimmed, 25 C   trimmed, 25 C    largest, -40..125 C
+======  ====  ================  ===============  ====================
+1       10    -2.28 C           +0.15 C          1.07 C
+2       6     +2.63 C           +0.19 C          0.91 C
+3       8     +0.08 C           +0.08 C          0.39 C
+4       3     +6.34 C           +0.26 C          0.98 C
+5       7     +1.53 C           +0.32 C          1.03 C
+6       4     +4.34 C           -0.55 C          0.69 C
+7       10    -1.91 C           +0.53 C          1.03 C
+8       6     +2.45 C           +0.01 C          1.13 C
+======  ====  ================  ===============  ====================
+
+A code step is 1.22 C, so the trim leaves the reading at 25 C within 0.61 C. What remains
+over the range comes from the slope of each sample, whose gain and PTAT difference depart
+from the nominal line by up to about 1 %.
+
+Model against the channel
+-------------------------
+
+The clocked channel bench, the linearity bench's transfer and the model's sweep are each read
+through the nominal line at the same temperature (``make agreement`` on the CI run above, the
+model's parameters from the model bench at that corner). The errors are signed.
+
+========  ======  ==========  ============  ==========  ==================
+corner    temp C  channel C   linearity C   model C     model less channel
+========  ======  ==========  ============  ==========  ==================
+tt        -40     -0.013      -0.008        -0.029      -0.016
+tt        27      -0.207      -0.203        -0.196      +0.011
+tt        125     +0.056      +0.055        +0.013      -0.042
+ss_cold   -40     -0.026      -0.026        -0.021      +0.005
+ff_hot    125     -0.146      -0.145        -0.130      +0.016
+========  ======  ==========  ============  ==========  ==================
+
+The model reads within 0.042 C of the clocked channel at every point that the channel rows
+run. Its 1 C sweep at every code is in the channel model page.
+
 Transfer
 --------
 
@@ -275,5 +343,5 @@ with the unit in the centre. The plot is generated by doc/plot_layout.py from th
 Not yet built
 -------------
 
-The control logic (RST_N, LOAD, READY), the real-number model, the trim procedure, their
-planted faults and the process-corner monitor are not built. signoff/pending lists them.
+The control logic (RST_N, LOAD, READY) with its flow and planted fault, and the
+process-corner monitor are not built. signoff/pending lists them.

@@ -61,7 +61,7 @@ def run_tool(command, folder):
 
 
 def compile_model(folder):
-    folder = Path(folder)
+    folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     executable = folder / EXECUTABLE
     run_tool(["iverilog", "-g2012", "-o", executable, CHANNEL, SWEEP], folder)

@@ -54,7 +54,7 @@ Under mismatch every device draws its own values in the order in which the netli
 it. The DC and code decks therefore place the clock generator and the filter unpowered
 ahead of the amplifier, in the filter deck's order, so that the core, the DAC, the clock
 generator, the filter and the amplifier of one sample take the same draws in every deck of
-a bench. The unpowered blocks treble the DC sweep's CPU time (5.8 s to 25.6 s at tt), so the
+a bench. The unpowered blocks take the DC sweep from 5.8 to 25.6 CPU s at tt, so the
 benches leave them out where mismatch is off, where the order does not matter.
 
 The window was checked against a 300-period run of the filter deck at tt, 125 C and a 1.2 V
@@ -368,3 +368,36 @@ the setting before them, from scratch runs of the decks at tt (extracted sensor 
 two filter deck rows ran side by side, so they compare directly. The channel's cost is
 unchanged within the spread of a loaded machine, and the linearity filter deck takes 10 %
 more.
+
+CPU time in CI
+--------------
+
+The table gives the CPU time of each bench in the run of .ci/run on a clean clone at commit
+d6a245d (8 cores, one thread per ngspice run), read from /proc every half second during the
+run by ``benches/blocks/cpu_time.py sample`` and summed by run folder with
+``benches/blocks/cpu_time.py table``. The run took 1058 s (17.6 minutes) from start to end.
+
+=========================  ====  =======
+bench                      runs  CPU min
+=========================  ====  =======
+channel                    6     38.0
+linearity                  11    25.7
+trim                       8     19.9
+ripple                     4     9.2
+model                      3     6.4
+model, planted fault       3     6.6
+stability                  3     0.2
+stability, planted fault   3     6.6
+power                      1     0.8
+ina                        3     0.2
+noise                      3     0.2
+core (sensor_core)         3     0.0
+other processes                  0.8
+total                            114.5
+=========================  ====  =======
+
+The four channel runs at a corner's own temperature take 35 of the channel's 38 minutes, and
+the two that start settled 3. A run of the linearity, model or trim bench takes 1.6 to 2.7
+CPU minutes, most of it in the linearity filter deck, which each of them runs once. "Other processes" are pytest,
+signoff itself, and the layout checks and extraction of the sensor core. The CPU time of the
+run before the model and the trim was 138 minutes over 26 minutes.

@@ -45,7 +45,7 @@ side by side, one thread each, with the corner's models and the extracted sensor
      - 7.969 mV
    * - filter_gain_*, filter_offset_*
      - quadratics through the settled transfer at -40, 27 and 125 C (benches/linearity_filter.sp)
-     - gain 0.99997 at 27 C
+     - gain 1.00005 at 27 C
    * - filter_f0_hz, filter_q
      - the filter's capacitors as the filter deck prints them, through
        (1 + k4) z^2 + (k2 k3 - k4 - 2) z + 1
@@ -61,15 +61,15 @@ The bench runs the model's 1 C sweep at code 8 and compares it at every degree w
 transistors' whole chain, which is the amplifier's DC sweep carried through the filter's
 settled transfer, as in the linearity bench. The error is turned into degrees with the
 best-fit slope of the transistors' chain at that corner, and model.max_error_c is the
-largest. The figures are from ``signoff sim signoff/pitmon.toml model --corner
-tt,ss_cold,ff_hot`` on the extracted sensor core with every other block schematic.
+largest. The figures are from the run of .ci/run on a clean clone at commit d6a245d, on the
+extracted sensor core with every other block schematic.
 
 =======  ===============  ==========  ===========  ============
 corner   max_error_c      worst at    slope        ptat at 27 C
 =======  ===============  ==========  ===========  ============
-tt       0.041 C          125 C       6.553 mV/C   182.30 uV/C
-ss_cold  0.045 C          125 C       6.556 mV/C   182.28 uV/C
-ff_hot   0.015 C          125 C       6.550 mV/C   182.32 uV/C
+tt       0.041 C          125 C       6.552 mV/C   182.30 uV/C
+ss_cold  0.045 C          125 C       6.555 mV/C   182.28 uV/C
+ff_hot   0.015 C          125 C       6.548 mV/C   182.32 uV/C
 =======  ===============  ==========  ===========  ============
 
 The limit is 0.2 C at every corner. What is left is the part of the PTAT difference that
@@ -78,15 +78,16 @@ poles come from the same filter runs on both sides, so a slip that only moves a 
 gain, offset or pole moves both sides and is not seen here. The planted fault of the bench
 is a slip that the block runs see and the equations cannot follow: opamp_n's second-stage
 device typed at half its width, which at ss_cold leaves A1 without input range at the
-cold end and bends the amplifier's output there. The bench then reads 1.27 C at ss_cold
-(at -40 C) and 0.046 C at tt.
+cold end and bends the amplifier's output there. In the same CI run the bench read 1.27 C
+at ss_cold (at -40 C), 0.046 C at tt and 0.026 C at ff_hot with that fault in place.
 
 Sweep at every code
 -------------------
 
 ``make model-sweep`` runs the model bench at tt and then the model's sweep at each of the 16
-codes with the parameters of that run (benches/blocks/model_sweep.py). The reading at 27 C is
-OUT read through the nominal line, less 27 C.
+codes with the parameters of that run (benches/blocks/model_sweep.py, which writes the table
+below). The reading at 27 C is OUT read through the nominal line, less 27 C. The run below was
+made at commit 2bf9314, with the tree changed only in its documents.
 
 .. include:: model_sweep_tt.txt
    :literal:
@@ -98,5 +99,6 @@ The trim task of model/pitmon_sweep.sv follows the chip's procedure: at 25 C it 
 settled OUT at each code, takes the code whose reading through the nominal line is nearest
 25 C, reads it again at that code and then sweeps -40 to 125 C at that code, giving the
 largest absolute error of the reading. The model bench runs it at each corner as a check of
-the task (trim_code and trim_abs_error_c). The transistor-level trim is the bench ``trim``
+the task (trim_code and trim_abs_error_c, code 8 and 0.20, 0.14 and 0.31 C at tt, ss_cold
+and ff_hot in the CI run). The transistor-level trim is the bench ``trim``
 (Datasheet, One-point trim).

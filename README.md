@@ -33,26 +33,31 @@ and every bench that reports degrees reads OUT through it.
 
 ## Results
 
-Figures from one `signoff run signoff/pitmon.toml` (commit 722ab88) at the typical corner
-(tt, 1.8 V, 27 C unless a temperature is given), with the sensor core as its extracted
-layout and every other block as its schematic (transistors, estimated wire loads). The core
-row is from `signoff run signoff/sensor_core.toml` (commit 2e9b72f) on the extracted core.
-doc/datasheet.rst gives the same figures at the ss_cold and ff_hot corners. CI runs every
-bench at every corner on each landing, and signoff/pending lists every row and part that is
-not met or not built yet.
+Figures from one run of .ci/run on a clean clone at commit d6a245d, whose
+`signoff run signoff/pitmon.toml` simulates the typical corner (tt, 1.8 V, 27 C unless a
+temperature is given) with the sensor core as its extracted layout and every other block as
+its schematic (transistors, estimated wire loads). The core row is from
+`signoff run signoff/sensor_core.toml` in the same run, on the extracted core. The model row
+compares the real-number model with the transistors, and the trim row is a stretch row over
+8 mismatch samples. doc/datasheet.rst gives the same figures at the ss_cold and ff_hot
+corners. CI runs every bench at every corner on each landing, and signoff/pending lists every
+row and part that is not met or not built yet. That run took 17.6 minutes and 115 CPU
+minutes on 8 cores.
 
 | row | bench | limit | tt figure |
 |---|---|---|---|
-| nonlinearity | linearity | at most 0.75 C | 0.165 C |
+| nonlinearity | linearity | at most 0.75 C | 0.161 C |
 | output_low | linearity | at least 0.25 V | 0.3299 V |
-| output_high | linearity | at most 1.55 V | 1.4112 V |
-| output_span | linearity | at least 1.0 V | 1.0813 V |
+| output_high | linearity | at most 1.55 V | 1.4111 V |
+| output_span | linearity | at least 1.0 V | 1.0812 V |
 | ina_nonlinearity | ina | at most 0.1 % | 0.00026 % |
 | noise (estimate) | noise | at most 0.1 C rms | 0.060 C rms |
 | supply_ripple | ripple | at most 0.25 C | 0.043 C |
 | pm_* (nine loops) | stability | at least 55 deg | 66.2 deg (filter op-amp B, phase 1) |
 | supply_current | power | at most 350 uA | 233.7 uA |
-| reading_typical | channel at -40, 27, 125 C | at most 2.0 C | 0.01, 0.21, 0.05 |
+| reading_typical | channel at -40, 27, 125 C | at most 2.0 C | 0.01, 0.21, 0.06 |
+| model_agreement | model | at most 0.2 C | 0.041 C |
+| trimmed_error (stretch) | trim, 8 samples | at most 1.5 C | 1.13 C |
 | core_nonlinearity (sensor_core, extracted) | core | at most 0.4 C | 0.118 C |
 
 The noise figure is an estimate: ngspice has no periodic noise analysis, so it adds a
@@ -114,4 +119,4 @@ Runs outside CI, whose results are recorded in doc/:
 | opamp_n input pair | nfet_03v3_nvt | nfet_05v0_nvt | the kit's combined ngspice models have no card for nfet_03v3_nvt (its model ntvnative_model is not found) |
 | ina offset pair R3 | OUT = VOCM + G2 (VA - VB) - (R2/R3)(VOCM - VOFF) | R3 from VOFF on the inverting side, its match to VSS on the non-inverting side, so OUT = VOCM + G2 (VA - VB) - (R2/R3) VOFF | no divider node carries signal current through R3 |
 | opamp_p ports | VDD VSS VBP VBC INP INN OUT | two more, TAIL (the input pair's common source) and WELL (the pair's well) | the filter ties the well to the tail so that VDD ripple stays off its virtual grounds; A3 and the VOFF follower tie it to VDD, since their inputs sit near 0.3 V |
-| channel runs | d_cosim with the control logic | no logic yet | the control logic (RST_N, LOAD, READY) is not built; the channel bench averages the ADC samples (100 ns before the end of phase 2) of the last 20 periods of a 3 ms run |
+| channel runs | d_cosim with the control logic | no logic yet | the control logic (RST_N, LOAD, READY) is not built; the channel bench averages the ADC samples (100 ns before the end of phase 2) of the last 20 periods of a 3 ms run from the supply ramp at each corner's own temperature, and of a 64-period run from the settled state at the other temperatures |

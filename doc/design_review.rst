@@ -63,7 +63,7 @@ taken and the test or run that covers it.
      - A1 and A2 use native NMOS pairs of large area. The code step is 1.3 C, for a trim
        range of -10.4 to +9.1 C.
      - output_low_mismatch and output_high_mismatch (8 samples); trimmed_error (stretch,
-       not built yet)
+       8 samples, bench trim)
    * - DR7
      - The pnp card puts 1/f noise on the base current, about 9.9 uV over 1 Hz to 1 kHz,
        against a 5 uV share.

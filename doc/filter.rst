@@ -242,8 +242,10 @@ A fit of the settled level to the samples of the linearity filter deck (gear, re
 tt 27 C, inputs 0.5 and 1.2 V) gives 1.0015 from 0.1 ms of samples, 1.0032 at reltol 1e-3
 and 1.0004 at reltol 1e-5, so the dependence on reltol remains under gear and has not
 converged at 1e-4. The error follows the Newton tolerance of every time point, and the
-linearity filter deck reads the gain within 1e-4 of its converged value at reltol 1e-6
-(Clocked testbenches, Tolerances).
+linearity filter deck read the gain within 1e-4 of its converged value at reltol 1e-6
+(Clocked testbenches, Tolerances). With a 50 ns step limit, which took out the jitter of its
+samples at the hot end, the deck now reads the same settled levels within 0.12 mV at reltol
+1e-5 and runs there.
 
 The gain of about 1.0014 that the runs at reltol 1e-4 gave is therefore a
 simulator error, not the schematic's. The filter block deck still runs at

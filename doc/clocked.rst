@@ -208,26 +208,29 @@ Agreement of channel and linearity
 The channel bench reads OUT through the nominal line, and the linearity bench's transfer is
 read through the same line at the same temperature. ``make agreement``
 (benches/blocks/agreement.py) prints both from the run folders of one
-``signoff run signoff/pitmon.toml``. The table is from the sign-off run at commit 722ab88
-(extracted sensor core, other blocks schematic, reltol 1e-6 in both decks). The channel
-errors are signed here (the bench prints their magnitude).
+``signoff run signoff/pitmon.toml``, with the model's reading beside them (Datasheet, Model
+against the channel). The table is from the run of .ci/run at commit d6a245d (extracted
+sensor core, other blocks schematic, one filter a sample, the filter deck at reltol 1e-5 and
+the channel at 1e-6). The channel errors are signed here (the bench prints their magnitude).
 
 ========  ========  ==================  ====================  ==========
 corner    temp C    channel error C     linearity error C     difference
 ========  ========  ==================  ====================  ==========
-tt        -40       -0.013              -0.021                0.007
-tt        27        -0.207              -0.204                0.003
-tt        125       +0.055              +0.064                0.009
-ss_cold   -40       -0.026              -0.030                0.003
-ff_hot    125       -0.146              -0.108                0.038
+tt        -40       -0.013              -0.008                0.006
+tt        27        -0.207              -0.203                0.004
+tt        125       +0.056              +0.055                0.001
+ss_cold   -40       -0.026              -0.026                0.000
+ff_hot    125       -0.146              -0.145                0.001
 ========  ========  ==================  ====================  ==========
 
-The two benches agree within 0.04 C at every point that the channel rows run. At reltol
-1e-4 they differed by up to 0.084 C (tt, -40 C), and the earlier benches by about 0.33 C at
-each end at tt and by 0.34 C at ff_hot. The present benches differ from those in three ways:
-the channel reads the ADC's samples instead of a period mean that carries the kick, the
-linearity deck fits the settled level instead of averaging four periods before the filter
-has settled, and both run at reltol 1e-6 under gear instead of 1e-3 and 3e-4 under trap.
+The two benches agree within 0.006 C at every point that the channel rows run. With the two
+filter instances and the deck at reltol 1e-6 before the step limit (sign-off run at commit
+722ab88) they differed by up to 0.038 C (ff_hot), at reltol 1e-4 by up to 0.084 C (tt,
+-40 C), and the earlier benches by about 0.33 C at each end at tt and by 0.34 C at ff_hot.
+Those benches differed from the present ones in three ways: the channel read a period mean
+that carried the kick instead of the ADC's samples, the linearity deck averaged four periods
+before the filter had settled instead of fitting the settled level, and both ran at reltol
+1e-3 and 3e-4 under trap instead of gear.
 
 Start-up
 --------

@@ -35,23 +35,11 @@ class BenchError(Exception):
     pass
 
 
-# unpowered blocks that only keep the draw order of a mismatch sample
-DEAD = re.compile(r"\bDEAD\b")
-SWITCH = re.compile(r"^\.param\s+MC_MM_SWITCH\s*=\s*(\S+)", re.MULTILINE | re.IGNORECASE)
-
-
-def mismatch(header):
-    found = SWITCH.findall(Path(header).read_text())
-    if len(found) != 1 or found[0] not in ("0", "1"):
-        raise BenchError(f"{header}: MC_MM_SWITCH is not set once to 0 or 1")
-    return found[0] == "1"
-
-
 def deck_text(source, header, netlist, parents, replace=None):
     """The deck as ngspice runs it: models, cells and parent netlists included after the title."""
     lines = Path(source).read_text().replace("$ROOT", str(ROOT)).splitlines()
-    if not mismatch(header):
-        lines = [line for line in lines if not DEAD.search(line)]
+    if not lines:
+        raise BenchError(f"{source} is empty")
     for old, new in (replace or {}).items():
         if old not in lines:
             raise BenchError(f"{Path(source).name}: no line {old!r} to set")

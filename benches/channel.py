@@ -9,7 +9,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
-from chain import BenchError, check_log as check  # noqa: E402
+from chain import BenchError, check_log as check, deck_text  # noqa: E402
 from simulator import SPICEINIT  # noqa: E402
 
 LIMITS = ROOT / "signoff" / "pitmon.limits.toml"
@@ -48,12 +48,8 @@ def choose_deck(corner, temperature, temperatures, decks=DECKS):
 
 
 def write_deck(folder, source, header, netlist):
-    lines = (ROOT / source).read_text().replace("$ROOT", str(ROOT)).splitlines()
-    if not lines:
-        raise BenchError(f"{source} is empty")
-    includes = [f".include {header}", f".include {netlist}", *(f".include {path}" for path in PARENTS)]
     deck = folder / Path(source).name
-    deck.write_text("\n".join([lines[0], *includes, *lines[1:]]) + "\n")
+    deck.write_text(deck_text(ROOT / source, header, netlist, PARENTS))
     return deck
 
 

@@ -4,7 +4,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "model"))
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from fit import FitError, clip_sweep, nonlinearity, read_sweep  # noqa: E402
+from fit import nonlinearity, read_sweep_between  # noqa: E402
 import post  # noqa: E402
 
 LOW_C = -40.0
@@ -12,12 +12,7 @@ HIGH_C = 125.0
 
 
 def measure(folder):
-    path = folder / "core_dc.dat"
-    temperatures, difference = read_sweep(path)
-    try:
-        temperatures, difference = clip_sweep(temperatures, difference, LOW_C, HIGH_C)
-    except FitError as error:
-        raise FitError(f"{path}: {error}") from None
+    temperatures, difference = read_sweep_between(folder / "core_dc.dat", LOW_C, HIGH_C)
     return nonlinearity(temperatures, difference)
 
 

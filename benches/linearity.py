@@ -6,7 +6,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT / "model"))
-from chain import POLE, BenchError, Run, check, run_all, settled_points, write_filter_points  # noqa: E402,F401
+from chain import BenchError, Run, run_all, write_filter_points  # noqa: E402
 from fit import FitError  # noqa: E402
 from linearity_post import measure  # noqa: E402
 

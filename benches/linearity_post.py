@@ -6,7 +6,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "model"))
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from fit import FitError, clip_sweep, nonlinearity, read_columns, read_sweep  # noqa: E402
+from fit import FitError, nonlinearity, read_columns, read_sweep_between  # noqa: E402
 import post  # noqa: E402
 
 LOW_C = -40.0
@@ -46,24 +46,23 @@ def filter_transfer(path):
     return temperatures, np.array(gains), np.array(offsets)
 
 
-# the chain's output over the sweep: the amplifier's dc sweep through the filter's settled transfer
-def transfer(folder):
-    dc_path = folder / "linearity_dc.dat"
-    temperatures, amplifier = read_sweep(dc_path)
-    try:
-        temperatures, amplifier = clip_sweep(temperatures, amplifier, LOW_C, HIGH_C)
-    except FitError as error:
-        raise FitError(f"{dc_path}: {error}") from None
-
+# gain and offset of the filter's settled transfer at the given temperatures; three points,
+# so the quadratic passes through each of them
+def settled_transfer(folder, temperatures):
     filter_path = folder / "filter_points.dat"
     points, gains, offsets = filter_transfer(filter_path)
     if points[0] > LOW_C or points[-1] < HIGH_C:
         raise FitError(f"{filter_path}: filter points span {points[0]:g} to {points[-1]:g} C, "
                        f"not {LOW_C:g} to {HIGH_C:g} C")
-
-    # three points, so the quadratic passes through each of them
     gain = np.polyval(np.polyfit(points, gains, 2), temperatures)
     offset = np.polyval(np.polyfit(points, offsets, 2), temperatures)
+    return gain, offset
+
+
+# the chain's output over the sweep: the amplifier's dc sweep through the filter's settled transfer
+def transfer(folder):
+    temperatures, amplifier = read_sweep_between(folder / "linearity_dc.dat", LOW_C, HIGH_C)
+    gain, offset = settled_transfer(folder, temperatures)
     return temperatures, offset + gain * amplifier
 
 

@@ -9,7 +9,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT / "model"))
 from chain import CODES, BenchError, Run, amplifier_codes, run_all, write_filter_points  # noqa: E402
-from fit import FitError, clip_sweep, fit_line, read_sweep  # noqa: E402
+from fit import FitError, fit_line, read_sweep_between  # noqa: E402
 from linearity_post import HIGH_C, LOW_C, filter_transfer, transfer  # noqa: E402
 import model  # noqa: E402
 
@@ -22,14 +22,6 @@ SWING_HEADROOM_V = 0.15
 
 CAPACITOR = re.compile(r"^filter_capacitor\s+(\w+)\s+(\S+)\s*$", re.MULTILINE)
 CAPACITORS = ("xc_int_a", "xc_feedback", "xc_int_b", "xc_couple", "xc_damp")
-
-
-def sweep_in_range(path):
-    temperatures, values = read_sweep(path)
-    try:
-        return clip_sweep(temperatures, values, LOW_C, HIGH_C)
-    except FitError as error:
-        raise FitError(f"{path}: {error}") from None
 
 
 def filter_capacitors(text):
@@ -59,11 +51,11 @@ def filter_poles(capacitors):
 
 
 def parameters(folder, texts, vdd):
-    temperatures, difference = sweep_in_range(folder / "core_dc.dat")
+    temperatures, difference = read_sweep_between(folder / "core_dc.dat", LOW_C, HIGH_C)
     ptat = np.polyfit(temperatures, difference, 2)
 
-    amplifier_temperatures, amplifier = sweep_in_range(folder / "linearity_dc.dat")
-    input_temperatures, amplifier_input = sweep_in_range(folder / "linearity_input.dat")
+    amplifier_temperatures, amplifier = read_sweep_between(folder / "linearity_dc.dat", LOW_C, HIGH_C)
+    input_temperatures, amplifier_input = read_sweep_between(folder / "linearity_input.dat", LOW_C, HIGH_C)
     if not np.array_equal(amplifier_temperatures, input_temperatures):
         raise BenchError("the amplifier's output and input sweeps have different temperatures")
     gain, offset = np.polyfit(amplifier_input, amplifier, 1)

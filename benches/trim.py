@@ -9,20 +9,12 @@ sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT / "model"))
 from chain import BenchError, Run, amplifier_codes, run_all, write_filter_points  # noqa: E402
 from fit import FitError  # noqa: E402
-from linearity_post import filter_transfer, nominal_reading, transfer  # noqa: E402
+from linearity_post import nominal_reading, settled_transfer, transfer  # noqa: E402
 
 TRIM_C = 25.0
 
 # the confirming sweep point and the search's operating point differ only by solver tolerances
 CONFIRM_C = 0.02
-
-
-def settled_transfer(folder, temperature):
-    """Gain and offset of the filter's settled transfer at one temperature."""
-    points, gains, offsets = filter_transfer(folder / "filter_points.dat")
-    gain = np.polyval(np.polyfit(points, gains, 2), temperature)
-    offset = np.polyval(np.polyfit(points, offsets, 2), temperature)
-    return gain, offset
 
 
 def choose_code(outputs, gain, offset):

@@ -54,12 +54,14 @@ Under mismatch every device draws its own values in the order in which the netli
 it. The DC and code decks therefore place the clock generator and the filter unpowered
 ahead of the amplifier, in the filter deck's order, so that the core, the DAC, the clock
 generator, the filter and the amplifier of one sample take the same draws in every deck of
-a bench. The unpowered blocks take the DC sweep from 5.8 to 25.6 CPU s at tt, so the
-benches leave them out where mismatch is off, where the order does not matter.
+a bench. Both decks take that netlist from benches/amplifier_bench.inc. The unpowered blocks
+take the DC sweep from 5.8 to 25.6 CPU s (a scratch run of the DC deck at tt, extracted
+sensor core, other blocks schematic), and they leave its output at tt within 1e-8 V.
 
 The window was checked against a 300-period run of the filter deck at tt, 125 C and a 1.2 V
-input (extracted sensor core, before the step limit and the sample time points were added), whose fit over periods 2 to 299 and over 200 to 299 agree
-within 1.3 uV. Fits over the first N periods read, against it:
+input (a scratch run, extracted sensor core, other blocks schematic, before the step limit
+and the sample time points were added), whose fits over periods 2 to 299 and over 200 to
+299 agree within 1.3 uV. Fits over the first N periods read, against it:
 
 ====================  ======  ======  ======  ======  ======  ======
 N                     18      20      22      24      26      30
@@ -258,8 +260,9 @@ temp       out_mean, ramp       out_mean, settled    ramp CPU s  settled s
 125 C      1.4111085 V          1.4111148 V          485         60
 =========  ===================  ===================  ==========  ==========
 
-The 6 uV between them is 0.001 C. In 300-period scratch runs from the settled start every
-sample lay within 7.6 uV (-40 C) and 4 uV (125 C) of the level after 300 periods. The settled
+The 6 uV between them is 0.001 C. In 300-period scratch runs from the settled start (tt,
+extracted core, other blocks schematic) every sample lay within 7.6 uV (-40 C) and 4 uV
+(125 C) of the level after 300 periods. The settled
 deck at 125 C reads 1.4112445 V at half the step and 1.410375 V at a tenth of the reltol,
 within 0.02 mV of the ramp deck's variants in the table under Tolerances.
 

@@ -282,7 +282,7 @@ each code and keeps the code whose reading through the nominal line is nearest 2
 reading at that code is confirmed. The trim bench does this on transistors for each mismatch
 sample: the amplifier's operating point at each code, carried through the same sample's
 settled filter transfer, then the sweep from -40 to 125 C at the chosen code. The table is
-from the CI run above (tt, seeds 1 to 8).
+from the CI run above (tt, seeds 1 to 8, extracted sensor core, other blocks schematic).
 
 ======  ====  ================  ===============  ====================
 sample  code  untrimmed, 25 C   trimmed, 25 C    largest, -40..125 C
@@ -306,7 +306,9 @@ Model against the channel
 
 The clocked channel bench, the linearity bench's transfer and the model's sweep are each read
 through the nominal line at the same temperature (``make agreement`` on the CI run above, the
-model's parameters from the model bench at that corner). The errors are signed.
+model's parameters from the model bench at that corner). The channel and linearity columns
+come from transistors (extracted sensor core, other blocks schematic), the model column from
+the model. The errors are signed.
 
 ========  ======  ==========  ============  ==========  ==================
 corner    temp C  channel C   linearity C   model C     model less channel

@@ -245,8 +245,9 @@ and are taken with the logic.
        One filter a sample).
      - ``make mismatch``, 32 samples, recorded beside the earlier run in the offset page
    * - D3
-     - CI took 26 minutes and 138 CPU minutes before the model and the trim. A channel run
-       cost 9.6 CPU minutes and the linearity filter deck 4.7.
+     - CI took 26 minutes and 138 CPU minutes before the model and the trim (CI run at
+       e5f8af1). The review found that a channel run cost 9.6 CPU minutes and the linearity
+       filter deck 4.7.
      - medium
      - Only the channel runs at a corner's own temperature start from the supply ramp, and
        the others start from the settled state. The linearity filter deck runs at reltol

@@ -245,7 +245,8 @@ converged at 1e-4. The error follows the Newton tolerance of every time point, a
 linearity filter deck read the gain within 1e-4 of its converged value at reltol 1e-6
 (Clocked testbenches, Tolerances). With a 50 ns step limit, which took out the jitter of its
 samples at the hot end, the deck now reads the same settled levels within 0.12 mV at reltol
-1e-5 and runs there.
+1e-5 and runs there (scratch runs at tt and ss_cold, extracted sensor core, other blocks
+schematic, in Clocked testbenches, Tolerances).
 
 The gain of about 1.0014 that the runs at reltol 1e-4 gave is therefore a
 simulator error, not the schematic's. The filter block deck still runs at

@@ -22,7 +22,9 @@ Parameters
 ----------
 
 The model bench (benches/model.py, bench ``model`` in signoff/pitmon.toml) runs four decks
-side by side, one thread each, with the corner's models and the extracted sensor core.
+side by side, one thread each, with the corner's models and the extracted sensor core. The tt
+values below are those of the model bench in the run of .ci/run at commit d6a245d (extracted
+sensor core, other blocks schematic).
 
 .. list-table::
    :header-rows: 1
@@ -86,8 +88,10 @@ Sweep at every code
 
 ``make model-sweep`` runs the model bench at tt and then the model's sweep at each of the 16
 codes with the parameters of that run (benches/blocks/model_sweep.py, which writes the table
-below). The reading at 27 C is OUT read through the nominal line, less 27 C. The run below was
-made at commit 2bf9314, with the tree changed only in its documents.
+below). The reading at 27 C is OUT read through the nominal line, less 27 C. The figures are
+the model's, with parameters from the model bench at tt (extracted sensor core, other blocks
+schematic). The run below was made at commit 2bf9314, with the tree changed only in its
+documents.
 
 .. include:: model_sweep_tt.txt
    :literal:

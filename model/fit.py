@@ -118,6 +118,14 @@ def read_sweep(path):
         raise FitError(f"{path}: {error}") from None
 
 
+def read_sweep_between(path, low, high):
+    temperatures, values = read_sweep(path)
+    try:
+        return clip_sweep(temperatures, values, low, high)
+    except FitError as error:
+        raise FitError(f"{path}: {error}") from None
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(
         description="Nonlinearity in degrees of a temperature sweep against its best-fit line.")

@@ -1,4 +1,3 @@
-import importlib.util
 import os
 import subprocess
 import sys
@@ -6,11 +5,11 @@ from pathlib import Path
 
 import pytest
 
+from loading import load
+
 ROOT = Path(__file__).resolve().parents[1]
 SCRIPT = ROOT / "benches" / "channel.py"
-spec = importlib.util.spec_from_file_location("channel_bench", SCRIPT)
-bench = importlib.util.module_from_spec(spec)
-spec.loader.exec_module(bench)
+bench = load("channel_bench", SCRIPT)
 
 LOG = "".join(["Circuit: pitmon channel\n",
                *("out_k               =  1.411108e+00\n" for _ in range(20)),

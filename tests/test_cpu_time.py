@@ -1,4 +1,3 @@
-import importlib.util
 import json
 import subprocess
 import sys
@@ -6,11 +5,11 @@ from pathlib import Path
 
 import pytest
 
+from loading import load
+
 ROOT = Path(__file__).resolve().parents[1]
 SCRIPT = ROOT / "benches" / "blocks" / "cpu_time.py"
-spec = importlib.util.spec_from_file_location("cpu_time", SCRIPT)
-cpu_time = importlib.util.module_from_spec(spec)
-spec.loader.exec_module(cpu_time)
+cpu_time = load("cpu_time", SCRIPT)
 
 
 def process(folder, cpu, start=100.0, command="ngspice"):

@@ -1,4 +1,3 @@
-import importlib.util
 import math
 import os
 import subprocess
@@ -9,17 +8,12 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from loading import load
+
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
 FIT_SCRIPT = ROOT / "model" / "fit.py"
 CORE_POST = ROOT / "benches" / "core_post.py"
-
-
-def load(name, path):
-    spec = importlib.util.spec_from_file_location(name, path)
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
 
 
 fit = load("fit", FIT_SCRIPT)

@@ -1,4 +1,3 @@
-import importlib.util
 import os
 import subprocess
 import sys
@@ -7,16 +6,11 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from loading import load
+
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
 POST = ROOT / "benches" / "linearity_post.py"
-
-
-def load(name, path):
-    spec = importlib.util.spec_from_file_location(name, path)
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
 
 
 cases = load("make_cases", CASES / "make_cases.py")

@@ -1,4 +1,3 @@
-import importlib.util
 import math
 import subprocess
 from pathlib import Path
@@ -6,15 +5,9 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from loading import load
+
 ROOT = Path(__file__).resolve().parents[1]
-
-
-def load(name, path):
-    spec = importlib.util.spec_from_file_location(name, path)
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
-
 
 model = load("model", ROOT / "model" / "model.py")
 

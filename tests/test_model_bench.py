@@ -1,17 +1,16 @@
-import importlib.util
 import sys
 from pathlib import Path
 
 import numpy as np
 import pytest
 
+from loading import load
+
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 import chain  # noqa: E402
 
-spec = importlib.util.spec_from_file_location("model_bench", ROOT / "benches" / "model.py")
-bench = importlib.util.module_from_spec(spec)
-spec.loader.exec_module(bench)
+bench = load("model_bench", "benches/model.py")
 
 TEMPERATURES = np.arange(-40.0, 126.0)
 

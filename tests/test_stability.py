@@ -1,19 +1,13 @@
-import importlib.util
 import math
 from pathlib import Path
 
 import numpy as np
 import pytest
 
+from loading import load
+
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "stability"
-
-
-def load(name, path):
-    spec = importlib.util.spec_from_file_location(name, path)
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
 
 
 stability = load("stability", ROOT / "benches" / "stability.py")

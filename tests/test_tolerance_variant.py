@@ -1,12 +1,11 @@
-import importlib.util
 from pathlib import Path
 
 import pytest
 
+from loading import load
+
 ROOT = Path(__file__).resolve().parents[1]
-spec = importlib.util.spec_from_file_location("tolerance_variant", ROOT / "benches" / "tolerance_variant.py")
-variant = importlib.util.module_from_spec(spec)
-spec.loader.exec_module(variant)
+variant = load("tolerance_variant", "benches/tolerance_variant.py")
 
 
 @pytest.mark.parametrize("line, halved", [

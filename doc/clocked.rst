@@ -211,7 +211,7 @@ The channel bench reads OUT through the nominal line, and the linearity bench's 
 read through the same line at the same temperature. ``make agreement``
 (benches/blocks/agreement.py) prints both from the run folders of one
 ``signoff run signoff/pitmon.toml``, with the model's reading beside them (Datasheet, Model
-against the channel). The table is from the run of .ci/run at commit d6a245d (extracted
+against the channel). The table is from the run of .ci/run at commit ced926a (extracted
 sensor core, other blocks schematic, one filter a sample, the filter deck at reltol 1e-5 and
 the channel at 1e-6). The channel errors are signed here (the bench prints their magnitude).
 
@@ -379,31 +379,33 @@ CPU time in CI
 --------------
 
 The table gives the CPU time of each bench in the run of .ci/run on a clean clone at commit
-d6a245d (8 cores, one thread per ngspice run), read from /proc every half second during the
+ced926a (8 cores, one thread per ngspice run), read from /proc every half second during the
 run by ``benches/blocks/cpu_time.py sample`` and summed by run folder with
-``benches/blocks/cpu_time.py table``. The run took 1058 s (17.6 minutes) from start to end.
+``benches/blocks/cpu_time.py table``. The run took 1099 s (18.3 minutes) from start to end.
 
 =========================  ====  =======
 bench                      runs  CPU min
 =========================  ====  =======
-channel                    6     38.0
-linearity                  11    25.7
-trim                       8     19.9
-ripple                     4     9.2
-model                      3     6.4
-model, planted fault       3     6.6
+channel                    6     38.4
+linearity                  11    27.4
+trim                       8     20.7
+ripple                     4     8.9
+model                      3     7.7
+model, planted fault       3     7.5
 stability                  3     0.2
-stability, planted fault   3     6.6
-power                      1     0.8
+stability, planted fault   3     6.4
+power                      1     0.7
 ina                        3     0.2
 noise                      3     0.2
 core (sensor_core)         3     0.0
-other processes                  0.8
-total                            114.5
+other processes                  0.7
+total                            119.0
 =========================  ====  =======
 
-The four channel runs at a corner's own temperature take 35 of the channel's 38 minutes, and
-the two that start settled 3. A run of the linearity, model or trim bench takes 1.6 to 2.7
-CPU minutes, most of it in the linearity filter deck, which each of them runs once. "Other processes" are pytest,
-signoff itself, and the layout checks and extraction of the sensor core. The CPU time of the
-run before the model and the trim was 138 minutes over 26 minutes.
+The four channel runs at a corner's own temperature take 35.5 of the channel's 38.4 minutes,
+and the two that start settled 2.8. A run of the linearity, model or trim bench takes 2.1 to
+2.9 CPU minutes, most of it in the linearity filter deck, which each of them runs once.
+"Other processes" are pytest, signoff itself, and the layout checks and extraction of the
+sensor core. The CPU time of the run before the model and the trim was 138 minutes over 26
+minutes. An earlier run of the same benches at commit d6a245d, before the DC and code decks
+kept their unpowered blocks at every corner, took 114.5 CPU minutes and 17.6 minutes.

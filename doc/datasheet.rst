@@ -88,7 +88,7 @@ of the results below).
 Results
 -------
 
-Every figure below comes from one run of .ci/run on a clean clone at commit d6a245d, whose
+Every figure below comes from one run of .ci/run on a clean clone at commit ced926a, whose
 ``signoff run signoff/pitmon.toml`` simulates this netlist: the extracted sensor core with
 the schematics of every other block. tt is 1.8 V and 27 C, ss_cold the slow process at
 1.62 V and -40 C with high resistors and capacitors, ff_hot the fast process at 1.98 V and
@@ -297,9 +297,9 @@ sample  code  untrimmed, 25 C   trimmed, 25 C    largest, -40..125 C
 8       6     +2.45 C           +0.01 C          1.13 C
 ======  ====  ================  ===============  ====================
 
-A code step is 1.22 C, so the trim leaves the reading at 25 C within 0.61 C. What remains
-over the range comes from the slope of each sample, whose gain and PTAT difference depart
-from the nominal line by up to about 1 %.
+A code step is 1.22 C, so the trim leaves the reading at 25 C within 0.61 C. The error
+left over the range grows away from 25 C, as a slope error of each sample would. The worst,
+1.13 C, amounts to 1.1 % of the slope over the 100 C from 25 to 125 C.
 
 Model against the channel
 -------------------------

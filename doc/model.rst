@@ -23,7 +23,7 @@ Parameters
 
 The model bench (benches/model.py, bench ``model`` in signoff/pitmon.toml) runs four decks
 side by side, one thread each, with the corner's models and the extracted sensor core. The tt
-values below are those of the model bench in the run of .ci/run at commit d6a245d (extracted
+values below are those of the model bench in the run of .ci/run at commit ced926a (extracted
 sensor core, other blocks schematic).
 
 .. list-table::
@@ -63,7 +63,7 @@ The bench runs the model's 1 C sweep at code 8 and compares it at every degree w
 transistors' whole chain, which is the amplifier's DC sweep carried through the filter's
 settled transfer, as in the linearity bench. The error is turned into degrees with the
 best-fit slope of the transistors' chain at that corner, and model.max_error_c is the
-largest. The figures are from the run of .ci/run on a clean clone at commit d6a245d, on the
+largest. The figures are from the run of .ci/run on a clean clone at commit ced926a, on the
 extracted sensor core with every other block schematic.
 
 =======  ===============  ==========  ===========  ============

@@ -33,7 +33,7 @@ and every bench that reports degrees reads OUT through it.
 
 ## Results
 
-Figures from one run of .ci/run on a clean clone at commit d6a245d, whose
+Figures from one run of .ci/run on a clean clone at commit ced926a, whose
 `signoff run signoff/pitmon.toml` simulates the typical corner (tt, 1.8 V, 27 C unless a
 temperature is given) with the sensor core as its extracted layout and every other block as
 its schematic (transistors, estimated wire loads). The core row is from
@@ -41,7 +41,7 @@ its schematic (transistors, estimated wire loads). The core row is from
 compares the real-number model with the transistors, and the trim row is a stretch row over
 8 mismatch samples. doc/datasheet.rst gives the same figures at the ss_cold and ff_hot
 corners. CI runs every bench at every corner on each landing, and signoff/pending lists every
-row and part that is not met or not built yet. That run took 17.6 minutes and 115 CPU
+row and part that is not met or not built yet. That run took 18.3 minutes and 119 CPU
 minutes on 8 cores.
 
 | row | bench | limit | tt figure |

@@ -17,10 +17,15 @@ TOLERANCE_AT_power := --corner tt
 TOLERANCE_AT_ripple := --corner ff_hot --at vdd=1.62
 TOLERANCE_AT_channel := --corner tt --at temp=27,125
 
+PLOTS := build/plots
+PLOT_CORNERS := tt,ss_cold,ff_hot
+PLOT_LINEARITY := $(addprefix $(PLOTS)/linearity/spec/linearity/,tt ss_cold ff_hot)
+CORE_COMPARE := build/core-compare
+
 # a3 runs opamp_p at sizes of its own
 A3_SIZES := $(shell sed -n 's/^xa3 .* opamp_p //p' circuits/ina.spice)
 
-.PHONY: all test pytest signoff pending channel model-sweep ramp blocks opamps clocks filter codes crossings mismatch agreement offset headroom core-headroom tolerance tolerance-decks $(addprefix tolerance-,$(TOLERANCE_BENCHES)) lock clean layout layout-png
+.PHONY: all test pytest signoff pending channel model-sweep logic-parameters flow plots core-compare ramp blocks opamps clocks filter codes crossings mismatch agreement offset headroom core-headroom tolerance tolerance-decks $(addprefix tolerance-,$(TOLERANCE_BENCHES)) lock clean layout layout-png
 
 all: test
 
@@ -64,7 +69,37 @@ model-sweep: layout
 	$(PYTHON) benches/blocks/model_sweep.py build/signoff/model-sweep/spec/model/tt --out build/model-sweep > build/model-sweep.txt
 	mv build/model-sweep.txt doc/model_sweep_tt.txt
 
+# the logic bench's channel, from the model bench at tt (make model-sweep first)
+logic-parameters:
+	{ echo "# parameters of the model bench at tt (signoff sim signoff/pitmon.toml model --corner tt), copied by make logic-parameters"; \
+	  cat build/signoff/model-sweep/spec/model/tt/model.params; } > benches/logic/channel_tt.params
+
+# outside ci: the datasheet's plots, each from its own run
+plots: layout
+	$(SIGNOFF) sim signoff/pitmon.toml linearity --corner $(PLOT_CORNERS) --samples 0 -j 2 --out $(PLOTS)/linearity
+	$(SIGNOFF) sim signoff/pitmon.toml noise --corner tt --samples 0 -j 2 --out $(PLOTS)/noise
+	$(BLOCK_RUN) benches/blocks/filter_response.sp tt 27 1.8 $(PLOTS)/filter
+	$(PYTHON) doc/plot_corners.py $(PLOT_LINEARITY) doc/transfer_corners.png
+	$(PYTHON) doc/plot_nonlinearity.py $(PLOT_LINEARITY) doc/nonlinearity.png
+	$(PYTHON) doc/plot_filter.py $(PLOTS)/filter doc/filter_response.png
+	$(PYTHON) doc/plot_noise.py $(PLOTS)/noise/spec/noise/tt doc/noise_spectrum.png
+
+# outside ci: the linearity and core benches on the schematic and on the extracted sensor core
+core-compare: layout
+	$(SIGNOFF) sim signoff/pitmon.toml linearity --corner $(PLOT_CORNERS) --samples 0 -j 2 --out $(CORE_COMPARE)/linearity_extracted
+	$(SIGNOFF) sim signoff/pitmon.toml linearity --schematic --corner $(PLOT_CORNERS) --samples 0 -j 2 --out $(CORE_COMPARE)/linearity_schematic
+	$(SIGNOFF) sim signoff/sensor_core.toml core --corner $(PLOT_CORNERS) --samples 0 -j 2 --out $(CORE_COMPARE)/core_extracted
+	$(SIGNOFF) sim signoff/sensor_core.toml core --schematic --corner $(PLOT_CORNERS) --samples 0 -j 2 --out $(CORE_COMPARE)/core_schematic
+	$(PYTHON) doc/core_compare.py --linearity $(CORE_COMPARE)/linearity_schematic $(CORE_COMPARE)/linearity_extracted \
+	  --core $(CORE_COMPARE)/core_schematic $(CORE_COMPARE)/core_extracted $(CORE_COMPARE)/table.rst
+
+# outside ci: the control logic through the stock OpenROAD flow on sky130hd, into build/flow
+flow:
+	flow/run.sh build/flow
+
 ramp:
+	mkdir -p build/blocks
+	iverilog -g2012 -o build/blocks/pitmon_ctrl rtl/pitmon_ctrl.sv
 	$(BLOCK_RUN) benches/blocks/supply_ramp.sp tt 27 1.8
 
 blocks: opamps clocks filter codes

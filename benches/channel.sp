@@ -1,47 +1,40 @@
 pitmon channel
 
-* supply ramp, with the reference, bias current and pins following it
-vdd VDD 0 pwl(0 0 20u {vdd})
-vref vref_source 0 pwl(0 0 20u 0.9)
-rvref vref_source VREF 100
-vclk_unit clk_unit 0 pulse(0 1 25u 5n 5n 1.94812u 3.90625u)
-bclk clk_source 0 v=v(clk_unit)*v(VDD)
-rclk clk_source CLK 200
+.include $ROOT/benches/channel_pins.inc
+
+* code 8 on the pins, load low
 bcode3 code3_source 0 v=v(VDD)
 rcode3 code3_source CODE3 1k
 rcode2 CODE2 0 1k
 rcode1 CODE1 0 1k
 rcode0 CODE0 0 1k
-
-* the reference sink loses its 2 ua below about 0.1 v on the pin, so that iref is never
-* pulled under ground while the core is still off
-biref IREF 0 i=2u*min(v(VDD)/{vdd}, 1)*(1 - exp(-max(v(IREF), 0)/25m))
-rref IREF 0 50meg
-
-xdut VDD 0 IREF VREF CLK CODE0 CODE1 CODE2 CODE3 OUT pitmon
-
-* adc input
-cadc OUT 0 2p
-radc OUT 0 10meg
-
-* die temperature, for the reading only
-btemp die 0 v=temper
-rdie die 0 1meg
+rload LOAD 0 1k
 
 * the operating point at zero supply takes 200 to 300 newton iterations, because every filter
 * switch is off and the switched plates are held only by junction leakage
 .options itl1=500
 
-* tight reltol keeps each time point's newton error out of the settled level, loose trtol the cpu time
-.options klu method=gear reltol=1e-6 trtol=1e4
+* tight reltol keeps each time point's newton error out of the settled level, loose trtol the cpu
+* time. With the logic's bridges in the netlist ngspice takes xtrtol (default 1) for trtol.
+.options klu method=gear reltol=1e-6 trtol=1e4 xtrtol=1e4
 
 .control
-save v(out) v(die)
+save v(out) v(die) v(ready) v(vdd)
 tran 0.1u 3m
+
+* ready must rise before the samples below and stay high through them
+let period = 3.90625u
+let half = v(vdd)[length(v(vdd)) - 1]/2
+let window_start = 25u + 742*period - 100n
+meas tran ready_s when v(ready)=$&half rise=1
+meas tran ready_window_min_v min v(ready) from=$&window_start to=3m
+let ready_us = ready_s*1e6
+let ready_margin_us = (window_start - ready_s)*1e6
+let ready_window_low = ready_window_min_v lt half
+print ready_us ready_margin_us ready_window_low
 
 * adc samples of the last 20 periods, 100 ns before the clock edge that ends phase 2,
 * where the late-phase kick has settled
-let period = 3.90625u
 let sum = 0
 let k = 742
 while k < 762

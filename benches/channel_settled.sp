@@ -17,7 +17,9 @@ rcode0 CODE0 0 1k
 biref IREF 0 i=2u*min(v(VDD)/{vdd}, 1)*(1 - exp(-max(v(IREF), 0)/25m))
 rref IREF 0 50meg
 
-xdut VDD 0 IREF VREF CLK CODE0 CODE1 CODE2 CODE3 OUT pitmon
+* the analog channel, its code held at the register's reset value (8) as after ready. The
+* control logic would need 512 periods to raise ready, so it runs only in the power-up decks.
+xdut VDD 0 IREF VREF CLK CODE0 CODE1 CODE2 CODE3 OUT pitmon_analog
 
 * adc input
 cadc OUT 0 2p

@@ -52,9 +52,18 @@ end
 reset
 
 * the amplifier's own noise in the band; the summary lines list each device
-noise v(ina_out) vref dec 20 1 1k 61
+noise v(ina_out) vref dec 20 1 1k 1
 print all > noise_parts.txt
 set band_v = "$&onoise_total"
+
+* spectrum with each device's part. The summary is taken at every point because ngspice
+* keeps only the summarized points in the spectrum plot.
+setplot previous
+set wr_vecnames
+set wr_singlescale
+wrdata noise_spectrum.dat all
+unset wr_vecnames
+unset wr_singlescale
 
 * wideband noise that the sampler folds into the band
 noise v(ina_out) vref dec 10 1 20meg
@@ -87,6 +96,8 @@ option reltol=1e-8 vntol=1e-10 abstol=1e-15
 op
 let cold_v = v(ina_out)
 set cold_v = "$&cold_v"
+let cold_ptat = v(e1) - v(e8)
+set cold_ptat = "$&cold_ptat"
 reset
 option temp=125
 tran 1u 300u uic
@@ -103,6 +114,8 @@ option reltol=1e-8 vntol=1e-10 abstol=1e-15
 op
 let slope = (v(ina_out) - $cold_v)/165
 set slope = "$&slope"
+let gain = (v(ina_out) - $cold_v)/(v(e1) - v(e8) - $cold_ptat)
+print gain > noise_gain.txt
 
 * sampled kt/c at both phases, white up to half the clock
 setplot const

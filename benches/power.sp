@@ -1,6 +1,6 @@
 pitmon supply current
 .include circuits/ina.spice
-.include circuits/pitmon.spice
+.include circuits/pitmon_analog.spice
 
 * supply ramp, with the reference, bias current and pins following it
 vdd VDD 0 pwl(0 0 20u {vdd})
@@ -9,6 +9,7 @@ rvref vref_source VREF 100
 vclk_unit clk_unit 0 pulse(0 1 25u 5n 5n 1.94812u 3.90625u)
 bclk clk_source 0 v=v(clk_unit)*v(VDD)
 rclk clk_source CLK 200
+* the analog channel alone, its code held at the register's reset value (8)
 bcode3 code3_source 0 v=v(VDD)
 rcode3 code3_source CODE3 1k
 rcode2 CODE2 0 1k
@@ -18,7 +19,7 @@ rcode0 CODE0 0 1k
 biref IREF 0 i=2u*min(v(VDD)/{vdd}, 1)*(1 - exp(-max(v(IREF), 0)/25m))
 rref IREF 0 50meg
 
-xdut VDD 0 IREF VREF CLK CODE0 CODE1 CODE2 CODE3 OUT pitmon
+xdut VDD 0 IREF VREF CLK CODE0 CODE1 CODE2 CODE3 OUT pitmon_analog
 cadc OUT 0 2p
 radc OUT 0 10meg
 

@@ -1,6 +1,6 @@
 pitmon supply ripple
 .include circuits/ina.spice
-.include circuits/pitmon.spice
+.include circuits/pitmon_analog.spice
 
 * quiet and rippled supplies, 20 mvpp at 1 mhz. The quiet supply, vref and code3 ramp from
 * zero only in the power-up run, with ramp at 0.
@@ -26,8 +26,9 @@ rcode3_rippled code3_source CODE3_RIPPLED 1k
 rcode_low_quiet CODE_LOW_QUIET 0 1k
 rcode_low_rippled CODE_LOW_RIPPLED 0 1k
 
-xquiet VDD_QUIET 0 IREF_QUIET VREF_QUIET CLK_QUIET CODE_LOW_QUIET CODE_LOW_QUIET CODE_LOW_QUIET CODE3_QUIET OUT_QUIET pitmon
-xrippled VDD_RIPPLED 0 IREF_RIPPLED VREF_RIPPLED CLK_RIPPLED CODE_LOW_RIPPLED CODE_LOW_RIPPLED CODE_LOW_RIPPLED CODE3_RIPPLED OUT_RIPPLED pitmon
+* two analog channels, each code held at the register's reset value (8)
+xquiet VDD_QUIET 0 IREF_QUIET VREF_QUIET CLK_QUIET CODE_LOW_QUIET CODE_LOW_QUIET CODE_LOW_QUIET CODE3_QUIET OUT_QUIET pitmon_analog
+xrippled VDD_RIPPLED 0 IREF_RIPPLED VREF_RIPPLED CLK_RIPPLED CODE_LOW_RIPPLED CODE_LOW_RIPPLED CODE_LOW_RIPPLED CODE3_RIPPLED OUT_RIPPLED pitmon_analog
 
 * adc inputs
 cadc_quiet OUT_QUIET 0 2p

@@ -256,7 +256,7 @@ def probed_copies(ina, netlist):
 def channel_lines(pitmon, originals, copies, probes):
     lines = []
     nets = {}
-    for line in find(subcircuits(pitmon), "pitmon").body:
+    for line in find(subcircuits(pitmon), "pitmon_analog").body:
         words = line.split()
         if not words or words[0][0] not in "xX":
             lines.append(line)
@@ -440,7 +440,7 @@ def main():
 
     netlist = Path(netlist_path).read_text()
     ina = (ROOT / "circuits" / "ina.spice").read_text()
-    pitmon = (ROOT / "circuits" / "pitmon.spice").read_text()
+    pitmon = (ROOT / "circuits" / "pitmon_analog.spice").read_text()
 
     originals, copies, probes = probed_copies(ina, netlist)
     lines, nets = channel_lines(pitmon, originals, copies, probes)

@@ -238,7 +238,13 @@ Start-up
 --------
 
 The channel and power benches ramp VDD in 20 us and VREF with it, start CLK at 25 us with an
-amplitude that follows VDD, and hold CODE3 at VDD. IREF is drawn by a bench sink of 2 uA that
+amplitude that follows VDD, and hold CODE3 at VDD. In the channel's supply-ramp runs the
+control logic is in place (d_cosim on Icarus): RST_N is released at 40 us, after four CLK
+edges (Co-simulated register never left reset), LOAD stays low, and READY rises 2.0445 ms
+into the run, 0.88 ms before the first sample that the reading averages. The bench fails if
+READY has not risen by then or falls during the reading. The settled-start, ripple and power
+decks hold the analog channel's code at 8 from the bench instead, since one ngspice process
+runs one Icarus co-simulation and READY comes only 512 periods after reset. IREF is drawn by a bench sink of 2 uA that
 scales with VDD and loses its current below about 0.1 V on the pin, so no node is pulled
 under ground while the core is off.
 
@@ -271,8 +277,10 @@ have no valid logic levels there. During a 1 ms ramp this lasted 157 us, and at 
 four phases were on at once and pulled VAG from 0.60 to 0.21 V (Review of the first channel,
 R5). The overlap is not removed. The channel recovers from it.
 
-``make ramp`` runs supply_ramp.sp at tt (schematic, reltol 1e-3): VDD, VREF and the IREF sink
-ramp over 1 ms, and CLK runs from the start with an amplitude that follows VDD.
+``make ramp`` runs supply_ramp.sp at tt (schematic, reltol 1e-3) with the control logic in
+place: VDD, VREF and the IREF sink ramp over 1 ms, CLK runs from the start with an amplitude
+that follows VDD, and RST_N is held low until 0.85 ms, when VDD has passed 1.5 V. The run
+lasts 3.5 ms, and its final level is the mean of the last 20 samples.
 
 =============================================  ========
 figure                                         value
@@ -281,9 +289,18 @@ P1 and P2 both above VDD/2 during the ramp     235 us
 all four phases above VDD/2 during the ramp    179 us
 lowest IREF                                    0 V
 OUT within 1 mV of final level, after ramp     1.16 ms
-final OUT                                      0.7684 V
-CPU time                                       604 s
+READY high                                     2.857 ms
+OUT at the first sample after READY            +0.053 mV from final
+final OUT                                      0.76788 V
+wall time (machine loaded)                     654 s
 =============================================  ========
+
+READY comes 1.86 ms after the end of the ramp, when OUT is 0.053 mV (0.008 C) from its final
+level. Released at the end of a slow ramp, as the pin table asks, READY marks a settled OUT.
+The earlier record of this deck without the logic read 0.7684 V over the same 20 periods
+(2.92 to 3.0 ms), where this run reads 0.76790 V. The channel bench, at reltol 1e-6, reads
+the same level at tt, 27 C with the logic as without it (reading error 0.207 C both), so the
+0.5 mV is put down to this deck's reltol of 1e-3. The deck was not rerun at a tighter one.
 
 The overlap figures use a threshold of VDD/2 from the start of the ramp, so they include the
 first part of the ramp, where no gate has valid levels.

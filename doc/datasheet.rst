@@ -10,9 +10,12 @@ chip's ADC. At the default code the output follows
 
     OUT = 0.330 V + 6.55 mV/C x (T + 40 C)
 
+The offset code reaches the DAC through the control logic (rtl/pitmon_ctrl.sv), which
+holds it in a register, loads it on LOAD and signals with READY when OUT has settled on it.
+
 The sensor core is drawn (layout/sensor_core.tcl) and every bench that holds it simulates
 its extracted netlist. The other blocks are simulated as schematics with estimated wire
-loads.
+loads, and the control logic runs in Icarus through ngspice's d_cosim.
 
 Pins
 ----
@@ -39,12 +42,100 @@ Pins
    * - CLK
      - input
      - 256 kHz clock, 0 to VDD
+   * - RST_N
+     - input
+     - reset, active low, CMOS levels; must be held low until VDD has reached 1.5 V
    * - CODE3..CODE0
      - input
-     - offset code, static CMOS levels, default 1000 (8); one step moves OUT by about 8.5 mV
+     - offset code to load, CMOS levels, held while LOAD is high; one step moves OUT by about 8 mV
+   * - LOAD
+     - input
+     - each rising edge loads CODE, asynchronous to CLK; high for at least 5 and low for at least 3 CLK periods
+   * - READY
+     - output
+     - high once OUT has settled on the loaded code, CMOS levels
    * - OUT
      - output
      - filtered output for an ADC input of 2 pF and 10 Mohm
+
+Control logic
+-------------
+
+The logic runs on CLK. Its register holds the offset code that the DAC uses. RST_N clears the
+register to 1000 (8) and READY at once, and its release is taken through two flip-flops.
+LOAD passes through a two-flip-flop synchroniser, and each rising edge gives exactly one load
+cycle, two or three CLK edges after LOAD rises, whatever the phase of LOAD. The load cycle
+copies CODE into the register, clears READY and restarts the count, also in the middle of a
+count and for an unchanged code. READY rises on the 512th CLK edge after the load cycle or
+after the release of reset, when OUT has settled within 0.3 mV of a full-range step.
+
+================================  ====================================================
+item                              value
+================================  ====================================================
+RST_N low                         until VDD has reached 1.5 V
+LOAD high                         at least 5 CLK periods (19.6 us)
+LOAD low                          at least 3 CLK periods (11.7 us)
+CODE                              valid when LOAD rises, held until LOAD falls
+READY low after LOAD rises        within 3 CLK periods
+READY high after LOAD rises       514 to 515 CLK periods (2.008 to 2.012 ms)
+READY high after RST_N rises      514 to 515 CLK periods
+================================  ====================================================
+
+READY may already be low when LOAD rises (after reset, or during a count), so its fall is not
+the acknowledgement. Because READY falls within 3 CLK periods of the rising edge and LOAD stays
+high for at least 5, READY is low when LOAD falls, and the next rise of READY belongs to the
+loaded code. Firmware sets CODE, raises LOAD for 5 periods or more, lowers it and waits for
+READY. An ADC reading taken after that is at the new code.
+
+A LOAD that is high when reset ends is taken as a rising edge.
+
+The logic is checked in Icarus by its own testbench (benches/logic/pitmon_ctrl_tb.sv) around
+the channel's model, with 300 loads at random phases to CLK from a fixed seed (right after
+reset, during a count, of unchanged codes, at the minimum high and low times, and held
+through reset) at -40, 27 and 125 C. It compares the register and READY with the rules above
+at every CLK edge, and after each rise of READY reads the model's OUT within 0.3 mV of its
+settled level for the loaded code (at most 0.007 mV off in that run). A reset test
+(benches/logic/pitmon_ctrl_reset.sv) drives every input to 0, 1 and unknown around reset and
+counts unknown output bits.
+
+In the channel, the logic runs through d_cosim in the supply-ramp runs of the channel bench
+and in a code-load run at tt, 27 C (benches/channel_load.sp). There, after READY has risen
+from reset, CODE changes to 1010 (10) and LOAD rises at 2150.3 us. The table gives that run
+(transistors, extracted sensor core, logic co-simulated).
+
+======================================  ==========
+figure                                  tt, 27 C
+======================================  ==========
+READY after reset                       2044.5 us
+READY low after LOAD rises              2.92 periods
+READY high again after LOAD rises       514.92 periods
+OUT at code 10 less OUT at code 8       15.91 mV
+largest move of OUT after READY         0.0005 mV
+======================================  ==========
+
+Layout of the logic
+-------------------
+
+flow/run.sh takes rtl/pitmon_ctrl.sv through the stock OpenROAD flow on sky130hd
+(``make flow``, and the flow bench in sign-off) with the slow (ss, -40 C, 1.60 V) and fast
+(ff, -40 C, 1.95 V) cell corners, which bound the channel's supply and temperature, a derate
+of 5 % early and late, and a fixed placement seed. The asynchronous inputs into the
+synchronisers are false paths. The block has 19 flip-flops and 86 cells of
+sky130_fd_sc_hd in a 50 um square core.
+
+===========================  ========  ========
+figure                       slow      fast
+===========================  ========  ========
+setup slack (ns)             3122.9    3124.3
+hold slack (ns)              0.468     0.113
+derate (%)                   5         5
+routing violations           0
+power at 256 kHz (uW)        0.33      0.50
+===========================  ========  ========
+
+The setup slack is set by the 20 % input and output budgets of the 3906 ns period. The power
+is the flow's report at its default switching activity, under 0.3 uA from VDD. The
+co-simulated logic draws no current, so the power bench's supply current leaves it out.
 
 Sampling window
 ---------------
@@ -54,7 +145,11 @@ during the phase. The ADC must sample OUT late in phase 2, at most 100 ns before
 CLK edge that ends it (1.853 us after the phase starts). The table gives the kick and the
 time after the start of phase 2 at which OUT is back within 0.1 mV of its sampled value, in
 the last phase 2 of the channel bench (schematic with the extracted core, from the sign-off run
-of the results below).
+of the results below). The last row is the slowest crossing of process, supply, temperature
+and passives, from ``signoff sim signoff/crossings/pitmon.toml channel --corner
+ss_hot_low_vdd_high_passives --at temp=125`` with the control logic in place. There OUT
+settles 0.32 us before the sample, and a change to the filter, its bias or the ADC's own
+sampling kick must leave at least 0.3 us.
 
 .. list-table::
    :header-rows: 1
@@ -84,6 +179,10 @@ of the results below).
      - +35.5
      - 0.76
      - 1.10
+   * - ss, 125 C, 1.62 V, high passives
+     - +39.2
+     - 1.53
+     - 0.32
 
 Results
 -------
@@ -326,11 +425,68 @@ run. Its 1 C sweep at every code is in the channel model page.
 Transfer
 --------
 
-The plot below (generated by doc/plot_transfer.py from the linearity run at tt of the
-sign-off run above, extracted core, other blocks schematic) shows the output over
-temperature and its deviation from the best-fit line.
+OUT at code 8 from -40 to 125 C at tt, ss_cold and ff_hot, with the nominal line, and below
+it the reading through the nominal line less the die temperature. From the linearity bench at
+the three corners (``make plots``, extracted sensor core, other blocks schematic), plotted by
+doc/plot_corners.py.
 
-.. image:: transfer_tt.png
+.. image:: transfer_corners.png
+
+The deviation of OUT from each corner's own best-fit line, in degrees of that line, against
+the 0.75 C limit, from the same runs (doc/plot_nonlinearity.py).
+
+.. image:: nonlinearity.png
+
+Filter response
+---------------
+
+OUT sampled where the ADC samples it, for a step of the filter's input from 0.5 to 1.1 V at
+tt, 27 C, 1.8 V, beside the ideal 1 kHz, Q 0.707 second-order step, and in the lower panel
+the gain that the same samples give. From the filter block deck (``make plots``, schematics
+throughout), plotted by doc/plot_filter.py. The deck reads a DC gain of 1.0015, f0 of
+999.2 Hz, Q of 0.708 and -3.00 dB at 1 kHz.
+
+.. image:: filter_response.png
+
+Noise spectrum
+--------------
+
+Noise density of the sensor core and amplifier from the noise bench's in-band ``.noise`` run
+at tt, 27 C, 1.8 V, referred to E1 - E8 through the gain of 35.91 of the same run (``make
+plots``, extracted sensor core, other blocks schematic), plotted by doc/plot_noise.py. The
+substrate pnp's flicker noise dominates. The other devices, mostly MOSFET flicker noise, are
+found by difference. The sampled kT/C and folded noise that the noise figure adds by formula
+are not in the plot.
+
+.. image:: noise_spectrum.png
+
+Schematic and extracted core
+----------------------------
+
+The sensor core is the one drawn block. Its extraction adds wire capacitance only, so the
+DC figures of the linearity and core benches agree with the schematic's within the solver's
+tolerance (``make core-compare`` at commit 647afc8 with this page's benches, ``signoff sim``
+with and without ``--schematic``):
+
+=======  ======================  =========  =========  ========================
+corner   figure                  schematic  extracted  extracted less schematic
+=======  ======================  =========  =========  ========================
+tt       nonlinearity (C)        0.160738   0.160738   +2.56e-08 C
+tt       lowest output (V)       0.329948   0.329948   +2.24e-09 V
+tt       highest output (V)      1.411109   1.411109   -2.22e-16 V
+tt       span (V)                1.081162   1.081162   -2.24e-09 V
+tt       core nonlinearity (C)   0.117501   0.117501   +1.80e-09 C
+ss_cold  nonlinearity (C)        0.171380   0.171380   +7.20e-08 C
+ss_cold  lowest output (V)       0.329828   0.329828   +1.00e-09 V
+ss_cold  highest output (V)      1.411845   1.411845   +0.00e+00 V
+ss_cold  span (V)                1.082017   1.082017   -1.00e-09 V
+ss_cold  core nonlinearity (C)   0.119279   0.119279   +5.63e-09 C
+ff_hot   nonlinearity (C)        0.137156   0.137155   -3.89e-07 C
+ff_hot   lowest output (V)       0.329475   0.329475   -1.11e-16 V
+ff_hot   highest output (V)      1.409803   1.409803   -1.30e-08 V
+ff_hot   span (V)                1.080328   1.080328   -1.30e-08 V
+ff_hot   core nonlinearity (C)   0.115972   0.115972   +4.10e-09 C
+=======  ======================  =========  =========  ========================
 
 Sensor core layout
 ------------------
@@ -345,5 +501,4 @@ with the unit in the centre. The plot is generated by doc/plot_layout.py from th
 Not yet built
 -------------
 
-The control logic (RST_N, LOAD, READY) with its flow and planted fault, and the
-process-corner monitor are not built. signoff/pending lists them.
+The process-corner monitor is not built. signoff/pending lists it.

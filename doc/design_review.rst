@@ -82,8 +82,8 @@ taken and the test or run that covers it.
      - READY rose 4 ms after reset, after the 3 ms channel run had ended.
      - medium
      - READY rises after 512 cycles (2 ms), and the channel bench averages after READY.
-     - logic and channel benches (the control logic is not built yet, listed in
-       signoff/pending)
+     - channel bench: READY at 2.04 ms in every supply-ramp run, reading from 2.92 ms;
+       logic bench
    * - C1
      - LOAD and READY had no handshake. A 100 ns LOAD pulse is missed by logic clocked at
        256 kHz, READY stays high and the output is read with the old code. A held LOAD or
@@ -92,7 +92,8 @@ taken and the test or run that covers it.
      - The control logic must synchronise LOAD and load once on each rising edge, clear
        READY on that edge and restart the count, even for an unchanged code. The user
        holds CODE and LOAD until READY falls.
-     - logic bench with an asynchronous LOAD (not built yet, listed in signoff/pending)
+     - logic bench (300 loads at random phases, logic_bench); the channel's code-load run
+       (load_ready_clear, load_ready_count, load_step, load_settled)
 
 Review of the first channel
 ---------------------------
@@ -202,6 +203,59 @@ its bench and corner.
        resistor noise by the kit model names, which survive extraction.
      - noise row (noise_pnp_uv and noise_poly_uv beside noise_c_rms)
 
+Review of the remaining work
+----------------------------
+
+The work that remained after the first channel (drawing the core, closing margins, then
+logic, model, flow and datasheet) was read against the specification before it was ordered.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 36 8 34 30
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - P1
+     - READY is low during the count after reset. Firmware that loads its code 10 us after
+       reset and holds LOAD only until READY falls drops a 100 ns pulse, which the
+       256 kHz synchroniser misses.
+     - high
+     - LOAD is taken on each synchronised rising edge, also during a count, and has a
+       minimum high time of 5 and low time of 3 CLK periods in the pin table. CODE is
+       held while LOAD is high.
+     - logic bench, with loads right after reset and during a count (logic_bench)
+   * - P2
+     - A slip that only moves slope, gain, offset or poles moves both sides of the model
+       bench, so model_agreement would never fail.
+     - high
+     - The model's planted fault narrows opamp_n's second stage, which bends the
+       amplifier at one end where the model's quadratic cannot follow.
+     - tests/faults/opamp_n_second_stage_width.patch, caught by model_agreement (1.27 C
+       at ss_cold)
+   * - P3
+     - At ff_hot the channel and the linearity transfer differed by 0.34 C, and the
+       filter's settled gain moved with reltol.
+     - medium
+     - Agreement within 0.1 C at every point that the channel rows run, each clocked
+       figure also at a tenth of the reltol, and the model's reading recorded against the
+       channel.
+     - ``make agreement`` and ``make tolerance`` (Clocked testbenches); the datasheet's
+       model against the channel (0.042 C)
+   * - P4
+     - The process-corner monitor was on no list.
+     - medium
+     - It stands in signoff/pending as not built.
+     - signoff/pending
+   * - P5
+     - With the core extracted, the noise bench's print of one named pnp would fail at
+       every corner.
+     - medium
+     - The noise row gives the pnp and poly resistor noise by the kit's model names.
+     - noise row (noise_pnp_uv and noise_poly_uv)
+
 Review of the drawn core
 ------------------------
 
@@ -210,8 +264,7 @@ remained (model, trim, logic and flow). The review read the circuits, the layout
 benches and the records, and ran an offset operating point over 64 further seeds, the
 stability and ripple benches at four crossings, the clocked channel at ss, 1.62 V with high
 passives, and a co-simulation probe. The findings below are those taken with the model and
-the trim. D4, D5 and D7 concern the control logic and the sampling window that it shares,
-and are taken with the logic.
+the trim, and D4, D5 and D7 with the control logic.
 
 .. list-table::
    :header-rows: 1
@@ -259,3 +312,26 @@ and are taken with the logic.
      - medium
      - Every make target that simulates the drawn core depends on the layout target.
      - the README's two commands on a fresh clone, in that order
+   * - D4
+     - With RST_N released early in a slow (1 ms) supply ramp, OUT is still more than 1 mV
+       off when READY rises, since it settles within 1 mV only 1.16 ms after the ramp.
+     - low
+     - The pin table asks RST_N to be held low until VDD has reached 1.5 V.
+     - ``make ramp`` with the logic: RST_N released at 0.85 ms, READY at 2.857 ms, OUT
+       0.053 mV from its final level (Clocked testbenches, Start-up)
+   * - D5
+     - Icarus through d_cosim never advanced a Verilog file without a timescale, and the
+       outputs held their first value with no warning.
+     - medium
+     - rtl/pitmon_ctrl.sv has `timescale 1ns/1ps and is compiled with -g2012. The channel
+       bench fails when READY has not risen before its reading or falls during it.
+     - channel bench; its first runs with the logic failed that way on a register that
+       never left reset (Co-simulated register never left reset)
+   * - D7
+     - At ss, 125 C, 1.62 V with high passives OUT settles only 0.32 us before the ADC
+       samples it.
+     - low
+     - The datasheet's sampling window gives this crossing, and no change may leave less
+       than 0.3 us there.
+     - the channel bench at that crossing with the logic in place: settled after 1.53 us,
+       0.32 us before the sample (datasheet, Sampling window)

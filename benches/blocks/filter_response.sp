@@ -49,6 +49,7 @@ radc OUT 0 10meg
 .control
 run
 linearize v(out) v(in) v(vag)
+wrdata filter_step.dat v(out) v(in)
 let period = 3.90625e-6
 let tstep = 600.5e-6
 

@@ -10,9 +10,15 @@ ADC's window, and a Fleischer-Laker switched-capacitor biquad (1 kHz, Q 0.707, c
 SKY130 kit.
 
 ```
-          IREF  VREF 0.9 V        CODE[3:0]           CLK 256 kHz
-           |       |                  |                    |
-       +---v----+  |  +---------------v--+          +------v------+
+                                  CODE[3:0] LOAD RST_N
+                                        |
+                                 +------v-------+
+                                 | pitmon_ctrl  |--> READY
+                                 | code, count  |<---------- CLK 256 kHz
+                                 +------+-------+                 |
+          IREF  VREF 0.9 V              | OFFSET[3:0]             |
+           |       |                    |                         |
+       +---v----+  |  +-----------------v+          +------------v+
        | sensor |  +->| offset_dac       |          | clock_gen   |
        | core   |  |  | VOCM, VAG, VOFF  |          | P1 P1D P2   |
        |  E1 E8 |  |  | (VOFF buffered)  |          | P2D + bars  |
@@ -25,7 +31,10 @@ SKY130 kit.
                    +-------------------------------->+-------------+
 ```
 
-At the default code (8) the output follows the nominal line
+The offset DAC takes its code from the register of the control logic (rtl/pitmon_ctrl.sv,
+synthesisable SystemVerilog). Reset sets it to 8, and each rising edge of LOAD loads CODE,
+clears READY and raises it again 512 CLK cycles (2 ms) later, once the filter has settled on
+the new code. At the default code (8) the output follows the nominal line
 
     OUT = 0.330 V + 6.55 mV/C x (T + 40 C)
 
@@ -66,14 +75,15 @@ folded by the sampler and the filter op-amps' own noise, by formula.
 
 ## Set-up
 
-The project needs ngspice 45, the SKY130 kit under `$PDK_ROOT` (sky130A), Magic, netgen and
-KLayout for the drawn core, Icarus Verilog 13 (`iverilog -g2012` and `vvp`) for the channel
-model, GNU make, Python 3.11 or later with NumPy and pytest, and `signoff`, the sign-off tool
-installed on the machine. Only a last line of `SIGNOFF PASS` from
+The project needs ngspice 45 (with d_cosim), the SKY130 kit under `$PDK_ROOT` (sky130A),
+Magic, netgen and KLayout for the drawn core, Icarus Verilog 13 (`iverilog -g2012` and `vvp`)
+for the channel model and the control logic, OpenROAD-flow-scripts under `$FLOW_HOME` with
+OpenROAD and Yosys for the logic's layout, GNU make, Python 3.11 or later with NumPy and
+pytest, and `signoff`, the sign-off tool installed on the machine. Only a last line of `SIGNOFF PASS` from
 `signoff run` is a sign-off. `SIGNOFF OPEN` means that every failing item is listed in
 signoff/pending.
 
-    make channel      # the whole channel, clocked, at tt: 27 C from the supply ramp (about 10 CPU minutes), -40 and 125 C from the settled state
+    make channel      # the whole channel, clocked, at tt: 27 C from the supply ramp with the control logic, -40 and 125 C from the settled state, and the code-load run
     make test         # pytest, the core's layout, signoff run on every configuration in signoff/, then signoff/pending
 
 Runs outside CI, whose results are recorded in doc/:
@@ -86,7 +96,11 @@ Runs outside CI, whose results are recorded in doc/:
 | `make offset` | 200 mismatch operating points of the front end, offset by block | doc/offset.rst |
 | `make headroom` | vds less vdsat of every device that must be saturated, at the corners and crossings | doc/crossings.rst |
 | `make crossings` | each block's shortest bench at the four crossings of signoff/crossings | doc/crossings.rst |
-| `make ramp` | the channel through a 1 ms supply ramp | doc/clocked.rst |
+| `make ramp` | the channel with its control logic through a 1 ms supply ramp | doc/clocked.rst |
+| `make flow` | the control logic through the stock OpenROAD flow on sky130hd into build/flow | doc/datasheet.rst |
+| `make logic-parameters` | after `make model-sweep`, the logic bench's copy of the model's parameters at tt | benches/logic/channel_tt.params |
+| `make plots` | the runs behind the datasheet's plots, then the plots | doc/datasheet.rst |
+| `make core-compare` | the linearity and core benches with the schematic core and with the extracted core | doc/datasheet.rst |
 | `make tolerance` | the clocked benches at tt with every step halved and with a tenth of the reltol | doc/clocked.rst |
 | `make agreement` | after `make signoff`, each channel run's reading beside the linearity transfer at its point | doc/clocked.rst |
 | `make opamps`, `make clocks`, `make filter`, `make codes` | block decks in benches/blocks | doc/opamps.rst, doc/filter.rst, doc/amplifier.rst |
@@ -95,10 +109,13 @@ Runs outside CI, whose results are recorded in doc/:
 
 | path | content |
 |---|---|
-| circuits/ | one block a file: sensor_core, opamp_n, opamp_p, offset_dac, ina, filter, clock_gen, and the channel pitmon |
+| circuits/ | one block a file: sensor_core, opamp_n, opamp_p, offset_dac, ina, filter, clock_gen, the analog channel pitmon_analog, the control logic's co-simulation view pitmon_ctrl, and the channel pitmon |
+| rtl/ | pitmon_ctrl.sv, the control logic |
+| flow/ | run.sh, which takes the control logic through the stock OpenROAD flow, with its configuration, constraints and hooks |
 | layout/ | sensor_core.tcl, the Magic script that draws the sensor core from the kit's device generators |
 | benches/ | ngspice decks and command benches of the signoff rows, their post scripts |
 | benches/blocks/ | block decks and scripts for the op-amp, clock, filter, offset and headroom runs |
+| benches/logic/ | the control logic's self-checking testbench and reset test in Icarus |
 | model/ | pitmon_channel.sv, the real-number channel model, with its sweep and trim bench pitmon_sweep.sv and model.py, which builds and runs it; fit.py, the best-fit extractor |
 | signoff/ | configurations, the locked limits, pending; signoff/crossings holds the crossing corners, outside CI |
 | tests/ | pytest cases; tests/cases holds inputs that the project writes, tests/faults the planted faults |
@@ -109,8 +126,9 @@ Runs outside CI, whose results are recorded in doc/:
 | schematic | circuits/*.spice |
 | layout script (sensor core) | layout/sensor_core.tcl |
 | model | model/pitmon_channel.sv (Icarus Verilog 13, -g2012) |
-| logic | not built yet |
-| benches | benches/*.sp, and the command benches linearity.py, stability.py, channel.py, model.py and trim.py |
+| logic | rtl/pitmon_ctrl.sv; in the channel benches through d_cosim (circuits/pitmon_ctrl.spice) |
+| flow | flow/run.sh (flow/config.mk, flow/pitmon_ctrl.sdc) |
+| benches | benches/*.sp, and the command benches linearity.py, stability.py, channel.py, model.py, trim.py, logic.py (benches/logic/*.sv) and flow.py |
 
 ## Departures from the block table
 
@@ -119,4 +137,5 @@ Runs outside CI, whose results are recorded in doc/:
 | opamp_n input pair | nfet_03v3_nvt | nfet_05v0_nvt | the kit's combined ngspice models have no card for nfet_03v3_nvt (its model ntvnative_model is not found) |
 | ina offset pair R3 | OUT = VOCM + G2 (VA - VB) - (R2/R3)(VOCM - VOFF) | R3 from VOFF on the inverting side, its match to VSS on the non-inverting side, so OUT = VOCM + G2 (VA - VB) - (R2/R3) VOFF | no divider node carries signal current through R3 |
 | opamp_p ports | VDD VSS VBP VBC INP INN OUT | two more, TAIL (the input pair's common source) and WELL (the pair's well) | the filter ties the well to the tail so that VDD ripple stays off its virtual grounds; A3 and the VOFF follower tie it to VDD, since their inputs sit near 0.3 V |
-| channel runs | d_cosim with the control logic | no logic yet | the control logic (RST_N, LOAD, READY) is not built; the channel bench averages the ADC samples (100 ns before the end of phase 2) of the last 20 periods of a 3 ms run from the supply ramp at each corner's own temperature, and of a 64-period run from the settled state at the other temperatures |
+| settled-start, ripple and power runs | the whole channel | the analog channel (pitmon_analog), its code held by the bench at the register's reset value | the logic raises READY only 512 cycles after reset, and only one Icarus co-simulation can run in an ngspice process; the supply-ramp runs and the code-load run carry the logic |
+| supply current | the whole channel | the analog channel | the co-simulated logic draws no current; the flow's power report gives the logic 0.33 to 0.50 uW |

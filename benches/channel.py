@@ -20,6 +20,7 @@ LOGIC = ROOT / "rtl" / "pitmon_ctrl.sv"
 LOGIC_EXECUTABLE = "pitmon_ctrl"
 FIGURES = ("out_k", "kick_mv", "settle_us", "die_c", "out_mean", "reading_c", "reading_error_c")
 READY_FIGURES = ("ready_us", "ready_margin_us", "ready_window_low")
+LOAD_POINT = ("tt", -40.0)
 LOAD_FIGURES = ("ready_us", "load_us", "load_ready_fall_periods", "load_ready_periods", "before_start_us",
                 "code8_out_mean", "code10_out_mean", "load_step_mv", "load_settle_mv")
 TIMEOUT_S = 120
@@ -72,18 +73,6 @@ def compile_logic(folder):
         raise BenchError(f"iverilog on {LOGIC.name} exited with {result.returncode}: {output}")
 
 
-def simulate(folder, deck):
-    log = deck.with_suffix(".log")
-    environment = dict(os.environ, SPICE_USERINIT_DIR=str(folder))
-    try:
-        with open(log, "w") as output:
-            process = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, env=environment,
-                                     stdout=output, stderr=subprocess.STDOUT)
-    except OSError as error:
-        raise BenchError(f"ngspice did not start: {error}") from error
-    return check(log, process.returncode)
-
-
 def last_value(text, name):
     found = re.findall(rf"^\s*{name}\s*=\s*({NUMBER})\s*$", text, re.MULTILINE)
     if not found:
@@ -123,11 +112,48 @@ def load_figures(text):
     return values
 
 
-def handshake(environment):
-    value = environment.get("SIGNOFF_HANDSHAKE", "0").strip()
-    if value not in ("0", "1"):
-        raise BenchError(f"SIGNOFF_HANDSHAKE is {value!r}, not 0 or 1")
-    return value == "1"
+# the code-load run is the longest, so it shares the run that sign-off starts first
+def runs_load(corner, temperature):
+    return corner == LOAD_POINT[0] and math.isclose(temperature, LOAD_POINT[1], abs_tol=1e-9)
+
+
+def start(folder, deck):
+    log = open(deck.with_suffix(".log"), "w")
+    environment = dict(os.environ, SPICE_USERINIT_DIR=str(folder))
+    try:
+        process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=folder, env=environment,
+                                   stdout=log, stderr=subprocess.STDOUT)
+    except OSError as error:
+        log.close()
+        raise BenchError(f"ngspice did not start: {error}") from error
+    return deck, log, process
+
+
+def finish(run):
+    deck, log, process = run
+    process.wait()
+    log.close()
+    return check(deck.with_suffix(".log"), process.returncode)
+
+
+def stop(runs):
+    for _, log, process in runs:
+        if process.poll() is None:
+            process.kill()
+            process.wait()
+        log.close()
+
+
+def run_decks(folder, decks):
+    """Runs the decks side by side, one ngspice thread each, and returns their logs in order."""
+    runs = []
+    try:
+        for deck in decks:
+            runs.append(start(folder, deck))
+        return [finish(run) for run in runs]
+    except BenchError:
+        stop(runs)
+        raise
 
 
 def main():
@@ -147,24 +173,22 @@ def main():
     header = setting(environment, "SIGNOFF_HEADER")
     netlist = setting(environment, "SIGNOFF_NETLIST")
 
-    if handshake(environment):
-        source = arguments.load_deck
-    else:
-        source = choose_deck(corner, temperature, own_temperatures(),
-                             {"ramp": arguments.ramp_deck, "settled": arguments.settled_deck})
-    print(f"channel: {corner} at {temperature:g} C runs {source}")
+    source = choose_deck(corner, temperature, own_temperatures(),
+                         {"ramp": arguments.ramp_deck, "settled": arguments.settled_deck})
+    sources = [source] + ([arguments.load_deck] if runs_load(corner, temperature) else [])
+    print(f"channel: {corner} at {temperature:g} C runs {' and '.join(sources)}")
 
-    # ten digits, as signoff prints a deck bench's figures
+    # ten digits, as signoff prints a deck bench's figures; the supply-ramp decks carry the logic
     (folder / ".spiceinit").write_text(SPICEINIT + "set numdgt=10\n")
-    if source == arguments.settled_deck:
-        for name, value in figures(simulate(folder, write_deck(folder, source, header, netlist))):
-            print(f"{name} = {value}")
-        return
+    if source != arguments.settled_deck or len(sources) > 1:
+        compile_logic(folder)
+    texts = run_decks(folder, [write_deck(folder, deck, header, netlist) for deck in sources])
 
-    # the supply-ramp runs carry the control logic
-    compile_logic(folder)
-    text = simulate(folder, write_deck(folder, source, header, netlist))
-    found = load_figures(text) if source == arguments.load_deck else figures(text) + ready_figures(text)
+    found = figures(texts[0])
+    if source != arguments.settled_deck:
+        found += ready_figures(texts[0])
+    if len(texts) > 1:
+        found += load_figures(texts[1])
     for name, value in found:
         print(f"{name} = {value}")
 

@@ -1,10 +1,11 @@
 Clocked testbenches
 ===================
 
-Six decks run the switched-capacitor filter with its clock generator: the channel, ripple,
-power and linearity filter decks, and the block decks clock_phases.sp and
-filter_response.sp. A seventh, supply_ramp.sp, takes the channel through a 1 ms supply ramp
-(``make ramp``). Every one integrates with method=gear, because the trapezoidal rule rings
+Eight decks run the switched-capacitor filter with its clock generator: the channel decks
+(from the supply ramp, from the settled state, and the code-load run), the ripple, power
+and linearity filter decks, and the block decks clock_phases.sp and filter_response.sp.
+supply_ramp.sp takes the channel through a 1 ms supply ramp (``make ramp``). The channel's
+supply-ramp decks and supply_ramp.sp carry the control logic through d_cosim. Every one integrates with method=gear, because the trapezoidal rule rings
 on the switch edges. The channel decks read a settled level and run at reltol 1e-6, the
 linearity filter deck at 1e-5 under a 50 ns step limit (Tolerances below), and the filter
 block deck reads one at reltol 1e-4. The others keep the default reltol. The channel, ripple and linearity filter decks use the KLU

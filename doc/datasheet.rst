@@ -99,19 +99,22 @@ settled level for the loaded code (at most 0.007 mV off in that run). A reset te
 counts unknown output bits.
 
 In the channel, the logic runs through d_cosim in the supply-ramp runs of the channel bench
-and in a code-load run at tt, 27 C (benches/channel_load.sp). There, after READY has risen
-from reset, CODE changes to 1010 (10) and LOAD rises at 2150.3 us. The table gives that run
-(transistors, extracted sensor core, logic co-simulated).
+and in a code-load run from the supply ramp at tt, -40 C (benches/channel_load.sp). There,
+after READY has risen from reset, CODE changes to 1010 (10) and LOAD rises at 2150.3 us. The
+table gives that run in the sign-off run of the results below, and the same deck at the
+slowest crossing (transistors, extracted sensor core, logic co-simulated; ``signoff sim
+signoff/crossings/pitmon.toml channel --corner ss_hot_low_vdd_high_passives --at temp=125``
+on the tree of commit 6413999).
 
-======================================  ==========
-figure                                  tt, 27 C
-======================================  ==========
-READY after reset                       2044.5 us
-READY low after LOAD rises              2.92 periods
-READY high again after LOAD rises       514.92 periods
-OUT at code 10 less OUT at code 8       15.91 mV
-largest move of OUT after READY         0.0005 mV
-======================================  ==========
+======================================  ========= ================================
+figure                                  tt, -40 C ss, 125 C, 1.62 V, high passives
+======================================  ========  ================================
+READY after reset (us)                  2044.5    2044.5
+READY low after LOAD rises (periods)    2.92      2.92
+READY high after LOAD rises (periods)   514.92    514.92
+OUT at code 10 less OUT at code 8 (mV)  15.91     15.76
+largest move of OUT after READY (mV)    0.0005    0.001
+======================================  ========  ================================
 
 Layout of the logic
 -------------------

@@ -15,8 +15,10 @@ code and the one-point trim) that are too long for the transistors. Its output f
 where fg and fo are quadratics in T. The filter is a discrete-time biquad clocked at
 256 kHz, whose poles are the matched z-transform of the continuous pair at f0 and Q, and
 whose settled output is exactly the line above. The module's ports are the clock, the
-four code bits, the die temperature (real) and OUT (real), so a logic bench can drive it
-as it would drive the channel.
+four code bits, the die temperature (real) and OUT (real), so the control logic's testbench
+(benches/logic/pitmon_ctrl_tb.sv) drives it as it would drive the channel, with the
+parameters of a model bench run at tt (benches/logic/channel_tt.params, copied by ``make
+logic-parameters``).
 
 Parameters
 ----------

@@ -41,8 +41,8 @@ exit ${FAKE_NGSPICE_STATUS:-0}
 """
 
 
-def run(tmp_path, log=LOG, status=0, corner="tt", temperature="-40.0", leave_out=None, ramp_log=None,
-        load_log=LOAD_LOG, handshake=None):
+def run(tmp_path, log=LOG, status=0, corner="tt", temperature="125.0", leave_out=None, ramp_log=None,
+        load_log=LOAD_LOG):
     binary = tmp_path / "bin"
     binary.mkdir(exist_ok=True)
     fake = binary / "ngspice"
@@ -58,8 +58,6 @@ def run(tmp_path, log=LOG, status=0, corner="tt", temperature="-40.0", leave_out
                        SIGNOFF_CORNER=corner, SIGNOFF_TEMP=temperature, SIGNOFF_DIR=str(folder),
                        SIGNOFF_HEADER=str(tmp_path / "header.spice"),
                        SIGNOFF_NETLIST=str(tmp_path / "netlist.spice"))
-    if handshake is not None:
-        environment["SIGNOFF_HANDSHAKE"] = handshake
     if leave_out:
         environment.pop(leave_out)
     return subprocess.run([sys.executable, str(SCRIPT)], cwd=ROOT, env=environment,
@@ -183,34 +181,46 @@ def test_ramp_run_carries_the_logic(tmp_path):
 
 def test_settled_run_has_no_logic(tmp_path):
     result = run(tmp_path, temperature="125")
+    assert "channel_settled.sp" in result.stdout
     assert result.returncode == 0, result.stderr
     assert not any(line.startswith("ready_") for line in result.stdout.splitlines())
     assert not (tmp_path / "run" / "pitmon_ctrl").exists()
 
 
-def test_handshake_runs_the_load_deck(tmp_path):
-    result = run(tmp_path, temperature="27", handshake="1")
+def test_load_deck_runs_beside_the_reading_at_tt_cold(tmp_path):
+    result = run(tmp_path, temperature="-40")
     assert result.returncode == 0, result.stderr
     lines = result.stdout.splitlines()
+    assert "reading_error_c = 5.4732824427e-02" in lines
     assert "load_ready_fall_periods = 2.6512e+00" in lines
     assert "load_ready_periods = 5.146512e+02" in lines
     assert "load_step_mv = 1.6000000e+01" in lines
     assert "load_settle_mv = 2.1e-03" in lines
-    assert not any(line.startswith("reading_") for line in lines)
+    assert not any(line.startswith("ready_margin") for line in lines)
     assert (tmp_path / "run" / "channel_load.log").read_text().startswith("deck channel_load.sp")
+    assert (tmp_path / "run" / "channel_settled.log").read_text().startswith("deck channel_settled.sp")
+    assert (tmp_path / "run" / "pitmon_ctrl").is_file()
 
 
-def test_handshake_that_is_no_switch_fails(tmp_path):
-    result = run(tmp_path, temperature="27", handshake="yes")
-    assert result.returncode != 0
-    assert "SIGNOFF_HANDSHAKE" in result.stderr
+@pytest.mark.parametrize("corner, temperature", [("tt", "125"), ("tt", "27"), ("ss_cold", "-40")])
+def test_load_deck_runs_only_at_tt_cold(tmp_path, corner, temperature):
+    result = run(tmp_path, corner=corner, temperature=temperature)
+    assert result.returncode == 0, result.stderr
+    assert not any(line.startswith("load_") for line in result.stdout.splitlines())
+    assert not (tmp_path / "run" / "channel_load.sp").exists()
 
 
 def test_ready_after_the_code_8_reading_started_fails(tmp_path):
     late = LOAD_LOG.replace("ready_us = 2.028892e+03", "ready_us = 2.060000e+03")
-    result = run(tmp_path, temperature="27", handshake="1", load_log=late)
+    result = run(tmp_path, temperature="-40", load_log=late)
     assert result.returncode != 0
     assert "after the code 8 reading had started" in result.stderr
+
+
+def test_failed_load_deck_fails_the_run(tmp_path):
+    result = run(tmp_path, temperature="-40", load_log=LOAD_LOG + "Error: measure ready_again_s failed\n")
+    assert result.returncode != 0
+    assert "channel_load.sp" in result.stderr
 
 
 def test_ready_after_the_reading_started_fails(tmp_path):
@@ -234,8 +244,7 @@ def test_ready_never_rising_fails(tmp_path):
 
 
 def test_missing_load_figure_fails(tmp_path):
-    result = run(tmp_path, temperature="27", handshake="1",
-                 load_log=LOAD_LOG.replace("load_settle_mv = 2.1e-03\n", ""))
+    result = run(tmp_path, temperature="-40", load_log=LOAD_LOG.replace("load_settle_mv = 2.1e-03\n", ""))
     assert result.returncode != 0
     assert "load_settle_mv missing" in result.stderr
 

@@ -273,6 +273,25 @@ extracted core, other blocks schematic) every sample lay within 7.6 uV (-40 C) a
 deck at 125 C reads 1.4112445 V at half the step and 1.410375 V at a tenth of the reltol,
 within 0.02 mV of the ramp deck's variants in the table under Tolerances.
 
+The code-load deck (benches/channel_load.sp) runs from the supply ramp for 4.25 ms with the
+logic in place, through two counts: READY after reset, a reading at code 8, a LOAD of code 10
+and a reading after READY rises again. It runs at reltol 1e-5. At 1e-6 the same deck took 13.4
+CPU minutes at tt, 27 C and 25.3 at tt, -40 C (the latter in the CI run at bf2d0a6), and at
+1e-5 it took 3.6 and 6.4 minutes (scratch runs of the same decks):
+
+=========  ==========  ==================  ==================  ==========
+temp       reltol      OUT at code 8 (V)   step to code 10     move after
+                                           (mV)                READY (mV)
+=========  ==========  ==================  ==================  ==========
+27 C       1e-6        0.76752412          15.9120             0.0005
+27 C       1e-5        0.76752759          15.9107             0.0004
+-40 C      1e-6        0.32990660          16.0141             0.0005
+-40 C      1e-5        0.32990666          16.0141             0.0006
+=========  ==========  ==================  ==================  ==========
+
+READY's edges fall on the same CLK periods at both tolerances. The reading rows keep reltol
+1e-6 in their own decks.
+
 Between about 0.3 and 1.0 V of VDD the clock generator's phases overlap, because its gates
 have no valid logic levels there. During a 1 ms ramp this lasted 157 us, and at 558 us all
 four phases were on at once and pulled VAG from 0.60 to 0.21 V (Review of the first channel,

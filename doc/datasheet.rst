@@ -190,115 +190,20 @@ sampling kick must leave at least 0.3 us.
 Results
 -------
 
-Every figure below comes from one run of .ci/run on a clean clone at commit ced926a, whose
-``signoff run signoff/pitmon.toml`` simulates this netlist: the extracted sensor core with
-the schematics of every other block. tt is 1.8 V and 27 C, ss_cold the slow process at
-1.62 V and -40 C with high resistors and capacitors, ff_hot the fast process at 1.98 V and
-125 C with low ones. The channel bench runs at the corner's own temperature except where a
-temperature is given. The core row is from ``signoff run signoff/sensor_core.toml`` in the
-same run (extracted core alone). The model row compares the real-number model with the
-transistors (Channel model), and the trim row is a stretch row over 8 mismatch samples.
+Every figure below comes from one run of .ci/run on a clean clone at commit CICOMMIT, whose
+``signoff run signoff/pitmon.toml`` simulates the extracted sensor core with the schematics
+of every other block, and whose ``signoff run signoff/sensor_core.toml`` judges the extracted
+core alone. tt is 1.8 V and 27 C, ss_cold the slow process at 1.62 V and -40 C with high
+resistors and capacitors, ff_hot the fast process at 1.98 V and 125 C with low ones. A figure
+with a point in parentheses was run there. The channel runs at a corner's own temperature
+start from the supply ramp with the control logic in place, and the others start settled
+with the code held at 8 (Control logic). The sources are: transistors (extracted sensor core,
+other blocks schematic); transistors and logic (the same, with the control logic
+co-simulated in Icarus); the model against the transistors; the logic in Icarus; and the
+routed logic from the OpenROAD flow. The table is written by doc/results_table.py from the
+run's values.csv files.
 
-.. list-table::
-   :header-rows: 1
-   :widths: 24 12 14 14 14 14
-
-   * - figure
-     - bench
-     - limit
-     - tt
-     - ss_cold
-     - ff_hot
-   * - nonlinearity (C)
-     - linearity
-     - at most 0.75
-     - 0.161
-     - 0.171
-     - 0.137
-   * - lowest output (V)
-     - linearity
-     - at least 0.25
-     - 0.3299
-     - 0.3298
-     - 0.3295
-   * - highest output (V)
-     - linearity
-     - at most 1.55
-     - 1.4111
-     - 1.4118
-     - 1.4098
-   * - output span (V)
-     - linearity
-     - at least 1.0
-     - 1.0812
-     - 1.0820
-     - 1.0803
-   * - lowest and highest output, 8 samples (V)
-     - linearity
-     - 0.25 to 1.55
-     - 0.3139, 1.4471
-     -
-     -
-   * - amplifier nonlinearity (%)
-     - ina
-     - at most 0.1
-     - 0.00026
-     - 0.0019
-     - 0.0014
-   * - noise, 1 Hz to 1 kHz (C rms, estimate)
-     - noise
-     - at most 0.1
-     - 0.060
-     - 0.053
-     - 0.066
-   * - shift by 20 mVpp at 1 MHz on VDD (C)
-     - ripple
-     - at most 0.25
-     - 0.043
-     - 0.078
-     - 0.135 (0.195 at 1.62 V)
-   * - lowest phase margin of the nine loops (deg)
-     - stability
-     - at least 55
-     - 66.2
-     - 72.5
-     - 56.8
-   * - supply current (uA)
-     - power
-     - at most 350
-     - 233.7
-     - not run
-     - not run
-   * - reading error at -40, 27, 125 C (C)
-     - channel
-     - at most 2.0 (tt)
-     - 0.01, 0.21, 0.06
-     -
-     -
-   * - reading error at the corner (C)
-     - channel
-     - at most 5.0
-     - 0.21
-     - 0.03
-     - 0.15
-   * - model against the transistors (C)
-     - model
-     - at most 0.2
-     - 0.041
-     - 0.045
-     - 0.015
-   * - error after the one-point trim, worst of 8 samples (C)
-     - trim
-     - at most 1.5 (stretch)
-     - 1.13
-     -
-     -
-   * - sensor core nonlinearity (C)
-     - core
-     - at most 0.4
-     - 0.118
-     - 0.119
-     - 0.116
+.. include:: results_table.rst
 
 The lowest phase margin is that of filter op-amp B in phase 1 at every corner. The crossings
 of process, supply, temperature and passives that the locked corners leave out are recorded

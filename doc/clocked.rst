@@ -416,33 +416,39 @@ CPU time in CI
 --------------
 
 The table gives the CPU time of each bench in the run of .ci/run on a clean clone at commit
-ced926a (8 cores, one thread per ngspice run), read from /proc every half second during the
+7ca1091 (8 cores, one thread per ngspice run), read from /proc every half second during the
 run by ``benches/blocks/cpu_time.py sample`` and summed by run folder with
-``benches/blocks/cpu_time.py table``. The run took 1099 s (18.3 minutes) from start to end.
+``benches/blocks/cpu_time.py table``. The run took 1355 s (22.6 minutes) from start to end.
 
 =========================  ====  =======
 bench                      runs  CPU min
 =========================  ====  =======
-channel                    6     38.4
-linearity                  11    27.4
-trim                       8     20.7
-ripple                     4     8.9
-model                      3     7.7
-model, planted fault       3     7.5
+channel                    6     50.1
+linearity                  11    28.6
+trim                       8     22.5
+ripple                     4     9.2
+model                      3     7.9
+model, planted fault       3     8.4
 stability                  3     0.2
-stability, planted fault   3     6.4
-power                      1     0.7
+stability, planted fault   3     7.2
+power                      1     0.8
+flow                       1     0.8
 ina                        3     0.2
 noise                      3     0.2
+logic                      1     0.0
+logic, planted fault       1     0.0
 core (sensor_core)         3     0.0
-other processes                  0.7
-total                            119.0
+other processes                  1.1
+total                            137.2
 =========================  ====  =======
 
-The four channel runs at a corner's own temperature take 35.5 of the channel's 38.4 minutes,
-and the two that start settled 2.8. A run of the linearity, model or trim bench takes 2.1 to
-2.9 CPU minutes, most of it in the linearity filter deck, which each of them runs once.
-"Other processes" are pytest, signoff itself, and the layout checks and extraction of the
-sensor core. The CPU time of the run before the model and the trim was 138 minutes over 26
-minutes. An earlier run of the same benches at commit d6a245d, before the DC and code decks
-kept their unpowered blocks at every corner, took 114.5 CPU minutes and 17.6 minutes.
+The four channel runs at a corner's own temperature (tt twice, for two rows, ss_cold and
+ff_hot) take 40.6 of the channel's 50.1 minutes, the code-load run 6.5 and the three that
+start settled 3.0. The code-load run shares the run of the -40 C reading, which sign-off
+starts first among the channel's runs, 4 minutes into the sign-off run. A run of the
+linearity, model or trim bench takes 2.1 to 2.9 CPU minutes, most of it in the linearity
+filter deck, which each of them runs once. "Other processes" are pytest, signoff itself, and
+the layout checks and extraction of the sensor core. The run before the control logic, at
+commit ced926a, took 119.0 CPU minutes over 18.3 minutes. A run at commit bf2d0a6, with the
+code-load deck still at reltol 1e-6 (25.3 CPU minutes), took 34.7 minutes.
+

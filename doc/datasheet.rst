@@ -106,21 +106,24 @@ slowest crossing (transistors, extracted sensor core, logic co-simulated; ``sign
 signoff/crossings/pitmon.toml channel --corner ss_hot_low_vdd_high_passives --at temp=125``
 on the tree of commit 6413999).
 
-======================================  ========= ================================
-figure                                  tt, -40 C ss, 125 C, 1.62 V, high passives
-======================================  ========  ================================
-READY after reset (us)                  2044.5    2044.5
-READY low after LOAD rises (periods)    2.92      2.92
-READY high after LOAD rises (periods)   514.92    514.92
-OUT at code 10 less OUT at code 8 (mV)  15.91     15.76
-largest move of OUT after READY (mV)    0.0005    0.001
-======================================  ========  ================================
+======================================  =========  ================================
+figure                                  tt, -40 C  ss, 125 C, 1.62 V, high passives
+======================================  =========  ================================
+READY after reset (us)                  2044.5     2044.5
+READY low after LOAD rises (periods)    2.92       2.92
+READY high after LOAD rises (periods)   514.92     514.92
+OUT at code 10 less OUT at code 8 (mV)  16.01      15.76
+largest move of OUT after READY (mV)    0.0006     0.001
+======================================  =========  ================================
+
+The crossing's run was made at reltol 1e-6, before the deck moved to 1e-5 (Clocked
+testbenches, Start-up).
 
 Layout of the logic
 -------------------
 
 flow/run.sh takes rtl/pitmon_ctrl.sv through the stock OpenROAD flow on sky130hd
-(``make flow``, and the flow bench in sign-off) with the slow (ss, -40 C, 1.60 V) and fast
+(``make flow``, and the flow bench in the sign-off run of the results below) with the slow (ss, -40 C, 1.60 V) and fast
 (ff, -40 C, 1.95 V) cell corners, which bound the channel's supply and temperature, a derate
 of 5 % early and late, and a fixed placement seed. The asynchronous inputs into the
 synchronisers are false paths. The block has 19 flip-flops and 86 cells of
@@ -190,7 +193,7 @@ sampling kick must leave at least 0.3 us.
 Results
 -------
 
-Every figure below comes from one run of .ci/run on a clean clone at commit CICOMMIT, whose
+Every figure below comes from one run of .ci/run on a clean clone at commit 7ca1091, whose
 ``signoff run signoff/pitmon.toml`` simulates the extracted sensor core with the schematics
 of every other block, and whose ``signoff run signoff/sensor_core.toml`` judges the extracted
 core alone. tt is 1.8 V and 27 C, ss_cold the slow process at 1.62 V and -40 C with high

@@ -104,6 +104,13 @@ def qualifier(words):
     return " ".join(word for word in words if word != "handshake=1")
 
 
+# sign-off runs a row with mismatch samples and no corner list at the typical corner only
+def corners(row):
+    if "corners" in row:
+        return row["corners"]
+    return ["tt"] if "samples" in row else CORNERS
+
+
 def table(configurations, value_files):
     columns = [("row", "limit", "source", *CORNERS)]
     for configuration, value_file in zip(configurations, value_files):
@@ -113,7 +120,7 @@ def table(configurations, value_files):
             if bench not in SOURCES:
                 raise TableError(f"row {row['name']}: no source for bench {bench}")
             text = cells(row, values.get(row["name"], []))
-            for corner in row.get("corners", CORNERS):
+            for corner in corners(row):
                 if corner in text and not text[corner]:
                     text[corner] = "not run"
             columns.append((row["name"], limit(row), SOURCES[bench], *(text[corner] for corner in CORNERS)))

@@ -1,4 +1,4 @@
-.. written by doc/results_table.py from the signoff run of .ci/run at commit bf2d0a6
+.. written by doc/results_table.py from the signoff run of .ci/run at commit 7ca1091
 
 =====================  =======================  =========================  ========================================================  ========  =================
 row                    limit                    source                     tt                                                        ss_cold   ff_hot
@@ -8,8 +8,8 @@ nonlinearity_typical   at most 0.5 C (stretch)  transistors                0.160
 output_low             at least 0.25 V          transistors                0.3299                                                    0.3298    0.3295
 output_high            at most 1.55 V           transistors                1.411                                                     1.412     1.41
 output_span            at least 1 V             transistors                1.081                                                     1.082     1.08
-output_low_mismatch    at least 0.25 V          transistors                0.3139, worst of 8 samples                                not run   not run
-output_high_mismatch   at most 1.55 V           transistors                1.447, worst of 8 samples                                 not run   not run
+output_low_mismatch    at least 0.25 V          transistors                0.3139, worst of 8 samples
+output_high_mismatch   at most 1.55 V           transistors                1.447, worst of 8 samples
 ina_nonlinearity       at most 0.1 %            transistors                0.0002564                                                 0.001868  0.001447
 noise                  at most 0.1 C rms        transistors, estimate      0.06008                                                   0.05348   0.06629
 supply_ripple          at most 0.25 C           transistors                0.04267                                                   0.078     0.1347
@@ -34,11 +34,11 @@ logic_setup_fast       at least 0 ns            routed logic               3124
 logic_hold_fast        at least 0 ns            routed logic               0.1132
 logic_derate           at least 5 %             routed logic               5
 logic_route            at most 0                routed logic               0
-trimmed_error          at most 1.5 C (stretch)  transistors                1.127, worst of 8 samples                                 not run   not run
+trimmed_error          at most 1.5 C (stretch)  transistors                1.127, worst of 8 samples
 supply_ripple_low_vdd  at most 0.25 C           transistors                                                                                    0.1947 (vdd=1.62)
 load_ready_clear       2 to 3.1                 transistors and logic      2.924 (temp=-40)
 load_ready_count       514 to 515.1             transistors and logic      514.9 (temp=-40)
 load_step              12 to 20 mV              transistors and logic      16.01 (temp=-40)
-load_settled           at most 0.3 mV           transistors and logic      0.0005 (temp=-40)
+load_settled           at most 0.3 mV           transistors and logic      0.0006 (temp=-40)
 core_nonlinearity      at most 0.4 C            extracted core alone       0.1175                                                    0.1193    0.116
 =====================  =======================  =========================  ========================================================  ========  =================

@@ -92,3 +92,8 @@ def test_output_names_its_run(tmp_path):
     assert results.main(["--run", str(configuration), str(path), "--commit", "abc1234", str(tmp_path / "out.rst")]) == 0
     assert (tmp_path / "out.rst").read_text().startswith(".. written by doc/results_table.py")
     assert "abc1234" in (tmp_path / "out.rst").read_text().splitlines()[0]
+
+
+def test_a_row_with_samples_runs_at_tt_only(tmp_path):
+    found = lines(tmp_path, ["low,tt sample 1,0.31,V,x"])
+    assert "not run" not in found["low"]

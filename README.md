@@ -42,16 +42,17 @@ and every bench that reports degrees reads OUT through it.
 
 ## Results
 
-Figures from one run of .ci/run on a clean clone at commit ced926a, whose
+Figures from one run of .ci/run on a clean clone at commit 7ca1091, whose
 `signoff run signoff/pitmon.toml` simulates the typical corner (tt, 1.8 V, 27 C unless a
 temperature is given) with the sensor core as its extracted layout and every other block as
-its schematic (transistors, estimated wire loads). The core row is from
+its schematic (transistors, estimated wire loads), and the control logic co-simulated in
+Icarus where the channel starts from the supply ramp. The core row is from
 `signoff run signoff/sensor_core.toml` in the same run, on the extracted core. The model row
-compares the real-number model with the transistors, and the trim row is a stretch row over
-8 mismatch samples. doc/datasheet.rst gives the same figures at the ss_cold and ff_hot
-corners. CI runs every bench at every corner on each landing, and signoff/pending lists every
-row and part that is not met or not built yet. That run took 18.3 minutes and 119 CPU
-minutes on 8 cores.
+compares the real-number model with the transistors, the logic rows come from the logic's
+own testbench and from its routed layout, and the trim row is a stretch row over 8 mismatch
+samples. doc/datasheet.rst gives every row at the ss_cold and ff_hot corners too. CI runs
+every bench at every corner on each landing, and signoff/pending lists every row and part
+that is not met or not built yet. That run took 22.6 minutes and 137 CPU minutes on 8 cores.
 
 | row | bench | limit | tt figure |
 |---|---|---|---|
@@ -66,6 +67,12 @@ minutes on 8 cores.
 | supply_current | power | at most 350 uA | 233.7 uA |
 | reading_typical | channel at -40, 27, 125 C | at most 2.0 C | 0.01, 0.21, 0.06 |
 | model_agreement | model | at most 0.2 C | 0.041 C |
+| logic_bench, logic_reset | logic | 0 failures, 0 unknown outputs | 0, 0 |
+| logic_setup_slow, logic_hold_slow | flow | at least 0 ns | 3122.9 ns, 0.468 ns |
+| logic_setup_fast, logic_hold_fast | flow | at least 0 ns | 3124.3 ns, 0.113 ns |
+| logic_derate, logic_route | flow | at least 5 %, no violation | 5 %, 0 |
+| load_ready_clear, load_ready_count | channel, code-load run at -40 C | 2 to 3.1, 514 to 515.1 periods | 2.92, 514.92 |
+| load_step, load_settled | channel, code-load run at -40 C | 12 to 20 mV, at most 0.3 mV | 16.01 mV, 0.0006 mV |
 | trimmed_error (stretch) | trim, 8 samples | at most 1.5 C | 1.13 C |
 | core_nonlinearity (sensor_core, extracted) | core | at most 0.4 C | 0.118 C |
 

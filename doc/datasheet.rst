@@ -67,7 +67,8 @@ LOAD passes through a two-flip-flop synchroniser, and each rising edge gives exa
 cycle, two or three CLK edges after LOAD rises, whatever the phase of LOAD. The load cycle
 copies CODE into the register, clears READY and restarts the count, also in the middle of a
 count and for an unchanged code. READY rises on the 512th CLK edge after the load cycle or
-after the release of reset, when OUT has settled within 0.3 mV of a full-range step.
+after the release of reset. The 2 ms are 8.9 time constants of the filter's poles (0.225 ms),
+which leave well under 0.3 mV of a full-range code step (120 mV).
 
 ================================  ====================================================
 item                              value
@@ -78,7 +79,7 @@ LOAD low                          at least 3 CLK periods (11.7 us)
 CODE                              valid when LOAD rises, held until LOAD falls
 READY low after LOAD rises        within 3 CLK periods
 READY high after LOAD rises       514 to 515 CLK periods (2.008 to 2.012 ms)
-READY high after RST_N rises      514 to 515 CLK periods
+READY high after RST_N rises      513 to 514 CLK periods
 ================================  ====================================================
 
 READY may already be low when LOAD rises (after reset, or during a count), so its fall is not

@@ -51,18 +51,18 @@ def deck_text(source, header, netlist, parents, replace=None):
 class Run:
     """One ngspice deck written into the bench folder and run on one thread."""
 
-    def __init__(self, folder, name, source=None, replace=None):
+    def __init__(self, folder, name, source=None, replace=None, parents=None, start_up=SPICEINIT):
         self.folder = Path(folder)
         self.name = name
         text = deck_text(source or DECKS[name], os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
-                         PARENTS[name], replace)
+                         PARENTS[name] if parents is None else parents, replace)
         (self.folder / f"{name}.sp").write_text(text)
 
         # runs share the folder, and a start-up file rewritten while another run reads it
         # loses that run its compatibility mode
         spiceinit = self.folder / ".spiceinit"
-        if not spiceinit.is_file() or spiceinit.read_text() != SPICEINIT:
-            spiceinit.write_text(SPICEINIT)
+        if not spiceinit.is_file() or spiceinit.read_text() != start_up:
+            spiceinit.write_text(start_up)
         self.log = open(self.folder / f"{name}.log", "w")
         environment = dict(os.environ, SPICE_USERINIT_DIR=str(self.folder))
         self.process = subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=self.folder, env=environment,

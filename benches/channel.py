@@ -2,15 +2,18 @@ import argparse
 import math
 import os
 import re
-import subprocess
 import sys
 import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
-from chain import BenchError, check_log as check, deck_text  # noqa: E402
+from chain import BenchError, Run, run_all  # noqa: E402
 from simulator import SPICEINIT  # noqa: E402
+
+# the channel model's folder goes first only now, since benches/ holds a model.py of its own
+sys.path.insert(0, str(ROOT / "model"))
+import model  # noqa: E402
 
 LIMITS = ROOT / "signoff" / "pitmon.limits.toml"
 CROSSINGS = ROOT / "signoff" / "crossings" / "pitmon.toml"
@@ -18,12 +21,13 @@ PARENTS = [ROOT / "circuits" / name for name in ("ina.spice", "pitmon_analog.spi
 DECKS = {"ramp": "benches/channel.sp", "settled": "benches/channel_settled.sp", "load": "benches/channel_load.sp"}
 LOGIC = ROOT / "rtl" / "pitmon_ctrl.sv"
 LOGIC_EXECUTABLE = "pitmon_ctrl"
+# ten digits, as signoff prints a deck bench's figures
+START_UP = SPICEINIT + "set numdgt=10\n"
 FIGURES = ("out_k", "kick_mv", "settle_us", "die_c", "out_mean", "reading_c", "reading_error_c")
 READY_FIGURES = ("ready_us", "ready_margin_us", "ready_window_low")
 LOAD_POINT = ("tt", -40.0)
 LOAD_FIGURES = ("ready_us", "load_us", "load_ready_fall_periods", "load_ready_periods", "before_start_us",
                 "code8_out_mean", "code10_out_mean", "load_step_mv", "load_settle_mv")
-TIMEOUT_S = 120
 SAMPLES = 20
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
@@ -54,23 +58,11 @@ def choose_deck(corner, temperature, temperatures, decks=DECKS):
     return decks["settled"]
 
 
-def write_deck(folder, source, header, netlist):
-    deck = folder / Path(source).name
-    deck.write_text(deck_text(ROOT / source, header, netlist, PARENTS))
-    return deck
-
-
 def compile_logic(folder):
-    command = ["iverilog", "-g2012", "-o", LOGIC_EXECUTABLE, str(LOGIC)]
     try:
-        result = subprocess.run(command, cwd=folder, capture_output=True, text=True, timeout=TIMEOUT_S)
-    except OSError as error:
-        raise BenchError(f"iverilog did not start: {error}") from error
-    except subprocess.TimeoutExpired:
-        raise BenchError(f"iverilog did not finish within {TIMEOUT_S} s") from None
-    output = (result.stdout + result.stderr).strip()
-    if result.returncode != 0 or output:
-        raise BenchError(f"iverilog on {LOGIC.name} exited with {result.returncode}: {output}")
+        model.run_tool(["iverilog", "-g2012", "-o", LOGIC_EXECUTABLE, LOGIC], folder)
+    except model.ModelError as error:
+        raise BenchError(f"{LOGIC.name}: {error}") from None
 
 
 def last_value(text, name):
@@ -117,45 +109,6 @@ def runs_load(corner, temperature):
     return corner == LOAD_POINT[0] and math.isclose(temperature, LOAD_POINT[1], abs_tol=1e-9)
 
 
-def start(folder, deck):
-    log = open(deck.with_suffix(".log"), "w")
-    environment = dict(os.environ, SPICE_USERINIT_DIR=str(folder))
-    try:
-        process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=folder, env=environment,
-                                   stdout=log, stderr=subprocess.STDOUT)
-    except OSError as error:
-        log.close()
-        raise BenchError(f"ngspice did not start: {error}") from error
-    return deck, log, process
-
-
-def finish(run):
-    deck, log, process = run
-    process.wait()
-    log.close()
-    return check(deck.with_suffix(".log"), process.returncode)
-
-
-def stop(runs):
-    for _, log, process in runs:
-        if process.poll() is None:
-            process.kill()
-            process.wait()
-        log.close()
-
-
-def run_decks(folder, decks):
-    """Runs the decks side by side, one ngspice thread each, and returns their logs in order."""
-    runs = []
-    try:
-        for deck in decks:
-            runs.append(start(folder, deck))
-        return [finish(run) for run in runs]
-    except BenchError:
-        stop(runs)
-        raise
-
-
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--ramp-deck", default=DECKS["ramp"], help="supply-ramp deck, from the project's root")
@@ -170,19 +123,19 @@ def main():
     except ValueError as error:
         raise BenchError(f"SIGNOFF_TEMP is not a number: {environment['SIGNOFF_TEMP']}") from error
     folder = Path(setting(environment, "SIGNOFF_DIR"))
-    header = setting(environment, "SIGNOFF_HEADER")
-    netlist = setting(environment, "SIGNOFF_NETLIST")
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        setting(environment, name)
 
     source = choose_deck(corner, temperature, own_temperatures(),
                          {"ramp": arguments.ramp_deck, "settled": arguments.settled_deck})
     sources = [source] + ([arguments.load_deck] if runs_load(corner, temperature) else [])
     print(f"channel: {corner} at {temperature:g} C runs {' and '.join(sources)}")
 
-    # ten digits, as signoff prints a deck bench's figures; the supply-ramp decks carry the logic
-    (folder / ".spiceinit").write_text(SPICEINIT + "set numdgt=10\n")
+    # the supply-ramp decks carry the logic, and the decks of one run go side by side
     if source != arguments.settled_deck or len(sources) > 1:
         compile_logic(folder)
-    texts = run_decks(folder, [write_deck(folder, deck, header, netlist) for deck in sources])
+    texts = list(run_all([Run(folder, Path(deck).stem, ROOT / deck, parents=PARENTS, start_up=START_UP)
+                          for deck in sources]).values())
 
     found = figures(texts[0])
     if source != arguments.settled_deck:

@@ -10,8 +10,10 @@ import matplotlib.pyplot as plt  # noqa: E402
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT / "model"))
+sys.path.insert(0, str(ROOT / "doc"))
 from fit import FitError, fit_line  # noqa: E402
-from linearity_post import HIGH_C, LOW_C, transfer  # noqa: E402
+from linearity_post import HIGH_C, LOW_C  # noqa: E402
+from plot_corners import read_corners  # noqa: E402
 
 # the nonlinearity row of the specification
 LIMIT_C = 0.75
@@ -20,12 +22,9 @@ LIMIT_C = 0.75
 # deviation from each corner's own best-fit line, in degrees of that line
 def deviations(folders):
     corners = []
-    for folder in folders:
-        if not folder.is_dir():
-            raise FitError(f"{folder} is not a folder")
-        temperatures, out = transfer(folder)
+    for name, temperatures, out in read_corners(folders):
         line = fit_line(temperatures, out)
-        corners.append((folder.name, temperatures, line.residuals / line.slope))
+        corners.append((name, temperatures, line.residuals / line.slope))
     return corners
 
 

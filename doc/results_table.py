@@ -7,6 +7,9 @@ import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "doc"))
+from core_compare import simple_table  # noqa: E402
+
 CORNERS = ("tt", "ss_cold", "ff_hot")
 SOURCES = {
     "linearity": "transistors",
@@ -124,10 +127,7 @@ def table(configurations, value_files):
                 if corner in text and not text[corner]:
                     text[corner] = "not run"
             columns.append((row["name"], limit(row), SOURCES[bench], *(text[corner] for corner in CORNERS)))
-    widths = [max(len(line[index]) for line in columns) for index in range(len(columns[0]))]
-    rule = "  ".join("=" * width for width in widths)
-    lines = ["  ".join(cell.ljust(width) for cell, width in zip(line, widths)).rstrip() for line in columns]
-    return "\n".join([rule, lines[0], rule, *lines[1:], rule]) + "\n"
+    return simple_table(columns[0], columns[1:])
 
 
 def main(argv=None):

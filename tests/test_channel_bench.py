@@ -253,5 +253,5 @@ def test_logic_that_does_not_compile_fails(tmp_path, monkeypatch):
     broken = tmp_path / "broken.sv"
     broken.write_text("module broken (input logic a\nendmodule\n")
     monkeypatch.setattr(bench, "LOGIC", broken)
-    with pytest.raises(bench.BenchError, match="iverilog on broken.sv exited"):
+    with pytest.raises(bench.BenchError, match="broken.sv: iverilog exited with"):
         bench.compile_logic(tmp_path)

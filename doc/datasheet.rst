@@ -95,7 +95,8 @@ the channel's model, with 300 loads at random phases to CLK from a fixed seed (r
 reset, during a count, of unchanged codes, at the minimum high and low times, and held
 through reset) at -40, 27 and 125 C. It compares the register and READY with the rules above
 at every CLK edge, and after each rise of READY reads the model's OUT within 0.3 mV of its
-settled level for the loaded code (at most 0.007 mV off in that run). A reset test
+settled level for the loaded code (at most 0.007 mV off in the sign-off run of the results
+below). A reset test
 (benches/logic/pitmon_ctrl_reset.sv) drives every input to 0, 1 and unknown around reset and
 counts unknown output bits.
 
@@ -339,7 +340,8 @@ Transfer
 
 OUT at code 8 from -40 to 125 C at tt, ss_cold and ff_hot, with the nominal line, and below
 it the reading through the nominal line less the die temperature. From the linearity bench at
-the three corners (``make plots``, extracted sensor core, other blocks schematic), plotted by
+the three corners (``make plots`` on the benches of commit 6413999, extracted sensor core,
+other blocks schematic), plotted by
 doc/plot_corners.py.
 
 .. image:: transfer_corners.png
@@ -354,7 +356,7 @@ Filter response
 
 OUT sampled where the ADC samples it, for a step of the filter's input from 0.5 to 1.1 V at
 tt, 27 C, 1.8 V, beside the ideal 1 kHz, Q 0.707 second-order step, and in the lower panel
-the gain that the same samples give. From the filter block deck (``make plots``, schematics
+the gain that the same samples give. From the filter block deck (the same ``make plots``, schematics
 throughout), plotted by doc/plot_filter.py. The deck reads a DC gain of 1.0015, f0 of
 999.2 Hz, Q of 0.708 and -3.00 dB at 1 kHz.
 
@@ -364,8 +366,8 @@ Noise spectrum
 --------------
 
 Noise density of the sensor core and amplifier from the noise bench's in-band ``.noise`` run
-at tt, 27 C, 1.8 V, referred to E1 - E8 through the gain of 35.91 of the same run (``make
-plots``, extracted sensor core, other blocks schematic), plotted by doc/plot_noise.py. The
+at tt, 27 C, 1.8 V, referred to E1 - E8 through the gain of 35.91 of the same run (the same
+``make plots``, extracted sensor core, other blocks schematic), plotted by doc/plot_noise.py. The
 substrate pnp's flicker noise dominates. The other devices, mostly MOSFET flicker noise, are
 found by difference. The sampled kT/C and folded noise that the noise figure adds by formula
 are not in the plot.

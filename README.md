@@ -145,4 +145,4 @@ Runs outside CI, whose results are recorded in doc/:
 | ina offset pair R3 | OUT = VOCM + G2 (VA - VB) - (R2/R3)(VOCM - VOFF) | R3 from VOFF on the inverting side, its match to VSS on the non-inverting side, so OUT = VOCM + G2 (VA - VB) - (R2/R3) VOFF | no divider node carries signal current through R3 |
 | opamp_p ports | VDD VSS VBP VBC INP INN OUT | two more, TAIL (the input pair's common source) and WELL (the pair's well) | the filter ties the well to the tail so that VDD ripple stays off its virtual grounds; A3 and the VOFF follower tie it to VDD, since their inputs sit near 0.3 V |
 | settled-start, ripple and power runs | the whole channel | the analog channel (pitmon_analog), its code held by the bench at the register's reset value | the logic raises READY only 512 cycles after reset, and only one Icarus co-simulation can run in an ngspice process; the supply-ramp runs and the code-load run carry the logic |
-| supply current | the whole channel | the analog channel | the co-simulated logic draws no current; the flow's power report gives the logic 0.33 to 0.50 uW |
+| supply current | the whole channel | the analog channel | the co-simulated logic draws no current; the flow's power report in the sign-off run of the results above gives the logic 0.33 to 0.50 uW |

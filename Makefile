@@ -21,11 +21,14 @@ PLOTS := build/plots
 PLOT_CORNERS := tt,ss_cold,ff_hot
 PLOT_LINEARITY := $(addprefix $(PLOTS)/linearity/spec/linearity/,tt ss_cold ff_hot)
 CORE_COMPARE := build/core-compare
+MONITOR := build/monitor
+MONITOR_CORNERS := tt,ss_high,ff_low,sf_low,fs_high
+MONITOR_TEMPS := -40,-20,0,27,50,75,100,125
 
 # a3 runs opamp_p at sizes of its own
 A3_SIZES := $(shell sed -n 's/^xa3 .* opamp_p //p' circuits/ina.spice)
 
-.PHONY: all test pytest signoff pending channel model-sweep logic-parameters flow plots core-compare ramp blocks opamps clocks filter codes crossings mismatch agreement offset headroom core-headroom tolerance tolerance-decks $(addprefix tolerance-,$(TOLERANCE_BENCHES)) lock clean layout layout-png
+.PHONY: all test pytest signoff pending channel monitor-constants monitor-plot model-sweep logic-parameters flow plots core-compare ramp blocks opamps clocks filter codes crossings mismatch agreement offset headroom core-headroom tolerance tolerance-decks $(addprefix tolerance-,$(TOLERANCE_BENCHES)) lock clean layout layout-png
 
 all: test
 
@@ -92,6 +95,15 @@ core-compare: layout
 	$(SIGNOFF) sim signoff/sensor_core.toml core --schematic --corner $(PLOT_CORNERS) --samples 0 -j 2 --out $(CORE_COMPARE)/core_schematic
 	$(PYTHON) doc/core_compare.py --linearity $(CORE_COMPARE)/linearity_schematic $(CORE_COMPARE)/linearity_extracted \
 	  --core $(CORE_COMPARE)/core_schematic $(CORE_COMPARE)/core_extracted $(CORE_COMPARE)/table.rst
+
+# outside ci: steps to the slow corner from the sense devices alone, and the typical lines of the
+# monitor at tt, into the monitor benches' parameters. The monitor run judges its row against the
+# old lines, so its verdict is ignored; the script fails on any missing figure.
+monitor-constants: layout
+	$(SIGNOFF) sim signoff/corner_monitor.toml devices --corner $(MONITOR_CORNERS) -j 5 --out $(MONITOR)/devices
+	-$(SIGNOFF) sim signoff/corner_monitor.toml monitor --corner tt --at temp=$(MONITOR_TEMPS) --at vdd=1.8 --at iref_scale=1 --samples 0 -j 8 --out $(MONITOR)/lines
+	$(PYTHON) benches/blocks/monitor_constants.py $(MONITOR)/devices/spec $(MONITOR)/lines/spec > $(MONITOR)/lines.inc
+	mv $(MONITOR)/lines.inc benches/monitor/lines.inc
 
 # outside ci: the control logic through the stock OpenROAD flow on sky130hd, into build/flow
 flow:

@@ -19,11 +19,17 @@ rref IREF 0 50meg
 
 * the analog channel, its code held at the register's reset value (8) as after ready. The
 * control logic would need 512 periods to raise ready, so it runs only in the power-up decks.
-xdut VDD 0 IREF VREF CLK CODE0 CODE1 CODE2 CODE3 OUT pitmon_analog
+xdut VDD 0 IREF VREF CLK CODE0 CODE1 CODE2 CODE3 OUT PEN PSEL PMON pitmon_analog
 
 * adc input
 cadc OUT 0 2p
 radc OUT 0 10meg
+
+* monitor held off, its output on an adc input
+rpen PEN 0 1k
+rpsel PSEL 0 1k
+cadc_monitor PMON 0 2p
+radc_monitor PMON 0 10meg
 
 * die temperature, for the reading only
 btemp die 0 v=temper

@@ -19,9 +19,17 @@ rcode0 CODE0 0 1k
 biref IREF 0 i=2u*min(v(VDD)/{vdd}, 1)*(1 - exp(-max(v(IREF), 0)/25m))
 rref IREF 0 50meg
 
-xdut VDD 0 IREF VREF CLK CODE0 CODE1 CODE2 CODE3 OUT pitmon_analog
+xdut VDD 0 IREF VREF CLK CODE0 CODE1 CODE2 CODE3 OUT PEN PSEL PMON pitmon_analog
 cadc OUT 0 2p
 radc OUT 0 10meg
+
+* monitor on, reading the pmos, so that its current is in the figure
+bpen pen_source 0 v=v(VDD)
+rpen pen_source PEN 1k
+bpsel psel_source 0 v=v(VDD)
+rpsel psel_source PSEL 1k
+cadc_monitor PMON 0 2p
+radc_monitor PMON 0 10meg
 
 * the operating point at zero supply takes 200 to 300 newton iterations, because every filter
 * switch is off and the switched plates are held only by junction leakage

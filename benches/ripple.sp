@@ -27,14 +27,22 @@ rcode_low_quiet CODE_LOW_QUIET 0 1k
 rcode_low_rippled CODE_LOW_RIPPLED 0 1k
 
 * two analog channels, each code held at the register's reset value (8)
-xquiet VDD_QUIET 0 IREF_QUIET VREF_QUIET CLK_QUIET CODE_LOW_QUIET CODE_LOW_QUIET CODE_LOW_QUIET CODE3_QUIET OUT_QUIET pitmon_analog
-xrippled VDD_RIPPLED 0 IREF_RIPPLED VREF_RIPPLED CLK_RIPPLED CODE_LOW_RIPPLED CODE_LOW_RIPPLED CODE_LOW_RIPPLED CODE3_RIPPLED OUT_RIPPLED pitmon_analog
+xquiet VDD_QUIET 0 IREF_QUIET VREF_QUIET CLK_QUIET CODE_LOW_QUIET CODE_LOW_QUIET CODE_LOW_QUIET CODE3_QUIET OUT_QUIET MONITOR_OFF_QUIET MONITOR_OFF_QUIET PMON_QUIET pitmon_analog
+xrippled VDD_RIPPLED 0 IREF_RIPPLED VREF_RIPPLED CLK_RIPPLED CODE_LOW_RIPPLED CODE_LOW_RIPPLED CODE_LOW_RIPPLED CODE3_RIPPLED OUT_RIPPLED MONITOR_OFF_RIPPLED MONITOR_OFF_RIPPLED PMON_RIPPLED pitmon_analog
 
 * adc inputs
 cadc_quiet OUT_QUIET 0 2p
 radc_quiet OUT_QUIET 0 10meg
 cadc_rippled OUT_RIPPLED 0 2p
 radc_rippled OUT_RIPPLED 0 10meg
+
+* monitors held off, their outputs on adc inputs
+rmonitor_off_quiet MONITOR_OFF_QUIET 0 1k
+rmonitor_off_rippled MONITOR_OFF_RIPPLED 0 1k
+cadc_monitor_quiet PMON_QUIET 0 2p
+radc_monitor_quiet PMON_QUIET 0 10meg
+cadc_monitor_rippled PMON_RIPPLED 0 2p
+radc_monitor_rippled PMON_RIPPLED 0 10meg
 
 * predicted filter state at a dc input, phase 2 at the start. Charge balance of each
 * integrator gives out = in + 2 (summing_a - vag) and integrator_a = out - 2 (summing_b - vag);

@@ -1,5 +1,5 @@
 * pitmon op-amp, native nmos input pair
-.subckt opamp_n VDD VSS VBP VBC INP INN OUT
+.subckt opamp_n VDD VSS VBP VBC INP INN OUT miller_side=44
 
 * bias copy, 2 ua, the same halves (w 8, l 20 and w 12, l 1) as the core mirror
 xmb_a nb1 VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58
@@ -34,5 +34,5 @@ xm7 OUT nbn VSS VSS sky130_fd_pr__nfet_01v8_lvt w=480 l=8 nf=30 ad=139.2 as=139.
 
 * miller compensation
 xrz o1 nz VSS sky130_fd_pr__res_high_po_0p69 w=0.69 l=21.07 $ 10.5k
-xcc nz OUT sky130_fd_pr__cap_mim_m3_1 w=44 l=44 $ 3.9 pf, gbw about 2 mhz
+xcc nz OUT sky130_fd_pr__cap_mim_m3_1 w={miller_side} l={miller_side} $ 3.9 pf at the default side of 44, gbw about 2 mhz
 .ends opamp_n

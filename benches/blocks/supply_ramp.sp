@@ -6,6 +6,7 @@ pitmon channel through a 1 ms supply ramp
 .include $ROOT/circuits/clock_gen.spice
 .include $ROOT/circuits/filter.spice
 .include $ROOT/circuits/ina.spice
+.include $ROOT/circuits/corner_monitor.spice
 .include $ROOT/circuits/pitmon_analog.spice
 .include $ROOT/circuits/pitmon_ctrl.spice
 .include $ROOT/circuits/pitmon.spice
@@ -30,10 +31,16 @@ rload LOAD 0 1k
 biref IREF 0 i=2u*min(v(VDD)/{vdd}, 1)*(1 - exp(-max(v(IREF), 0)/25m))
 rref IREF 0 50meg
 
-xdut VDD 0 IREF VREF CLK RST_N LOAD CODE0 CODE1 CODE2 CODE3 READY OUT pitmon
+xdut VDD 0 IREF VREF CLK RST_N LOAD CODE0 CODE1 CODE2 CODE3 READY OUT PEN PSEL PMON pitmon
 cadc OUT 0 2p
 radc OUT 0 10meg
 cready READY 0 20f
+
+* monitor held off, its output on an adc input
+rpen PEN 0 1k
+rpsel PSEL 0 1k
+cadc_monitor PMON 0 2p
+radc_monitor PMON 0 10meg
 
 * control logic, compiled into the run folder by make ramp
 .model pitmon_ctrl_logic d_cosim simulation="ivlng" sim_args=["pitmon_ctrl"]

@@ -28,7 +28,7 @@ MONITOR_TEMPS := -40,-20,0,27,50,75,100,125
 # a3 runs opamp_p at sizes of its own
 A3_SIZES := $(shell sed -n 's/^xa3 .* opamp_p //p' circuits/ina.spice)
 
-.PHONY: all test pytest signoff pending channel monitor-constants monitor-plot model-sweep logic-parameters flow plots core-compare ramp blocks opamps clocks filter codes crossings mismatch agreement offset headroom core-headroom tolerance tolerance-decks $(addprefix tolerance-,$(TOLERANCE_BENCHES)) lock clean layout layout-png
+.PHONY: all test pytest signoff pending channel monitor-constants monitor-plot monitor-crossings model-sweep logic-parameters flow plots core-compare ramp blocks opamps clocks filter codes crossings mismatch agreement offset headroom core-headroom tolerance tolerance-decks $(addprefix tolerance-,$(TOLERANCE_BENCHES)) lock clean layout layout-png
 
 all: test
 
@@ -104,6 +104,22 @@ monitor-constants: layout
 	-$(SIGNOFF) sim signoff/corner_monitor.toml monitor --corner tt --at temp=$(MONITOR_TEMPS) --at vdd=1.8 --at iref_scale=1 --samples 0 -j 8 --out $(MONITOR)/lines
 	$(PYTHON) benches/blocks/monitor_constants.py $(MONITOR)/devices/spec $(MONITOR)/lines/spec > $(MONITOR)/lines.inc
 	mv $(MONITOR)/lines.inc benches/monitor/lines.inc
+
+# outside ci: the index at the five corners over temperature, at 1.8 v and the nominal iref. The
+# sign-off verdict of this partial sweep is ignored; the plot fails on any missing figure.
+monitor-plot: layout
+	-$(SIGNOFF) sim signoff/corner_monitor.toml monitor --corner $(MONITOR_CORNERS) --at temp=$(MONITOR_TEMPS) --at vdd=1.8 --at iref_scale=1 --samples 0 -j 8 --out $(MONITOR)/plot
+	$(PYTHON) doc/plot_monitor.py $(MONITOR)/plot/spec doc/corner_monitor_index.png
+
+# outside ci: the monitor's benches at each process with the other passives. Every row is held
+# to the limits of its own corner, so the verdict is ignored and the figures are printed.
+monitor-crossings: layout
+	mkdir -p $(MONITOR)
+	for bench in monitor monitor_follower monitor_switching; do \
+	  $(SIGNOFF) sim signoff/crossings/corner_monitor.toml $$bench --corner ss_low,ff_high,sf_high,fs_low --at temp=-40,27,125 \
+	    --samples 0 -j 8 --out $(MONITOR)/crossings/$$bench > $(MONITOR)/crossings_$$bench.txt 2>&1; \
+	  grep -h "^$$bench " $(MONITOR)/crossings_$$bench.txt || exit 1; \
+	done
 
 # outside ci: the control logic through the stock OpenROAD flow on sky130hd, into build/flow
 flow:

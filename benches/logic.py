@@ -67,7 +67,7 @@ def read_results(text, names):
 def run(folder, testbench):
     executable = folder / testbench.name
     executable.unlink(missing_ok=True)
-    model.run_tool(["iverilog", "-g2012", "-o", executable, *testbench.sources], folder)
+    model.run_tool(["iverilog", "-g2012", *model.INCLUDE, "-o", executable, *testbench.sources], folder)
     if not executable.is_file():
         raise BenchError(f"iverilog wrote no {executable}")
     log = model.run_tool(["vvp", "-n", executable, *testbench.plusargs], folder)

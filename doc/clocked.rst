@@ -1,14 +1,14 @@
 Clocked testbenches
 ===================
 
-Eight decks run the switched-capacitor filter with its clock generator: the channel decks
-(from the supply ramp, from the settled state, and the code-load run), the ripple, power
-and linearity filter decks, and the block decks clock_phases.sp and filter_response.sp.
+Nine decks run the switched-capacitor filter with its clock generator: the channel decks
+(from the supply ramp, from the settled state, and the code-load run), the ripple, coupling,
+power and linearity filter decks, and the block decks clock_phases.sp and filter_response.sp.
 supply_ramp.sp takes the channel through a 1 ms supply ramp (``make ramp``). The channel's
 supply-ramp decks and supply_ramp.sp carry the control logic through d_cosim. Every one integrates with method=gear, because the trapezoidal rule rings
 on the switch edges. The channel decks read a settled level and run at reltol 1e-6, the
 linearity filter deck at 1e-5 under a 50 ns step limit (Tolerances below), and the filter
-block deck reads one at reltol 1e-4. The others keep the default reltol. The channel, ripple and linearity filter decks use the KLU
+block deck reads one at reltol 1e-4. The others keep the default reltol. The channel, ripple, coupling and linearity filter decks use the KLU
 solver, which took 14 % less CPU time than the default solver in a 0.2 ms channel run at tt.
 
 Sampling instant
@@ -38,7 +38,10 @@ The channel reading is the mean of the samples of the last 20 periods. The linea
 deck prints the samples of every period after the first two, and the bench fits the settled
 level to them with the poles that the capacitor ratios set (decay 0.98279 a period, 707 Hz).
 The ripple bench compares the quiet and the rippled channel at the same instants over the
-last 0.5 ms.
+last 0.5 ms. The coupling bench compares the quiet channel with one whose process-corner
+monitor is switched on, made to read the PMOS and the NMOS, and switched off, 20 periods
+apart, at every sample from the first edge. The two decks share their two-channel settled
+start (benches/channel_pair.inc).
 
 One filter a sample
 -------------------

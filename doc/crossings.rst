@@ -165,3 +165,24 @@ halves xmrc_a and xmrc_b at ff_hot_low_vdd_high_passives), and the mirror halves
 least 72 mV (xmr_a and xmr_b at ff_hot, ss_cold_low_passives and
 ff_hot_low_vdd_low_passives). In the first channel xmrc sat 3.5 mV below its vdsat at
 ff_hot_low_vdd_high_passives.
+
+Process-corner monitor
+----------------------
+
+The monitor's configuration crosses each process with one set of passives (ss and fs with
+high, ff and sf with low). ``make monitor-crossings`` runs its three benches at each process
+with the other passives, at -40, 27 and 125 C, and the index bench also at 1.62 and 1.98 V and
+IREF at 0.97 and 1.03 of 2 uA (extracted sensor core, monitor schematic, the monitor of the
+commit that added its charge return). Each index stays within the limit of its process.
+
+==========  ================  ================  ===========  ============  ============
+crossing    NMOS index        PMOS index        margin deg   settling us   current uA
+==========  ================  ================  ===========  ============  ============
+ss_low      -1.106 to -0.876  -1.107 to -0.910  60.1         12.2          55.7
+ff_high     0.881 to 1.106    1.099 to 1.183    66.9         11.7          59.4
+sf_high     1.687 to 1.915    -1.052 to -0.933  68.1         12.1          55.7
+fs_low      -1.912 to -1.686  0.914 to 1.040    59.0         12.0          59.2
+==========  ================  ================  ===========  ============  ============
+
+The margin is the lowest phase margin of the follower, the settling the longest time of the
+four edges, and the current the highest supply current with PEN high.

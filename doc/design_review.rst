@@ -335,3 +335,72 @@ the trim, and D4, D5 and D7 with the control logic.
        than 0.3 us there.
      - the channel bench at that crossing with the logic in place: settled after 1.53 us,
        0.32 us before the sample (datasheet, Sampling window)
+
+Review of the process-corner monitor plan
+-----------------------------------------
+
+The plan of the process-corner monitor was read by one reviewer before design. Each finding
+changed the plan, and the table gives the fix taken in the built monitor.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 8 30 30
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - M1
+     - The decode took T from the untrimmed reading, whose 3.0 C sigma over mismatch (9 C
+       at 3 sigma) moves a PMOS index at the probe's bias by 1.1, so a typical part would
+       decode slow or fast.
+     - high
+     - The reading is taken at the one-point trim or with the trimmed temperature, known
+       within 1.5 C (datasheet, Process-corner monitor). The index bench reads T as the die
+       temperature and again 1.5 C above and below it. The PMOS sense at the minimum length
+       has a step of 64.9 mV against a drift of 2.44 mV/C.
+     - index_temp_error, 0.095 at most (NMOS), in the monitor's sign-off run
+   * - M2
+     - A PMOS biased for a low drift needs 0.36 V of overdrive, where 1 % of bias current
+       moves the index by 0.16, the copy's mismatch alone takes 0.26 at 3 sigma, and IREF's
+       tolerance is given nowhere.
+     - high
+     - Both senses run at a low current density, and the drift is taken out with the known
+       temperature. Every index row is swept with IREF at 0.97 and 1.03 of 2 uA, and the
+       datasheet asks for IREF within 3 %.
+     - index rows at the five corners, whose worst points sit at IREF 0.97 or 1.03 (the
+       largest move at tt, 27 C is 0.10 of an NMOS index)
+   * - M3
+     - opamp_p at its default sizes has 0.96 mV sigma of offset, 0.25 of a PMOS index at 3
+       sigma, and w 4, l 4 sense devices add 0.40, so the mismatch share (0.15) is spent
+       twice.
+     - medium
+     - The follower is opamp_n. The NMOS sense is 100 um2 (0.44 mV sigma) and the PMOS
+       sense at the minimum length has a step of 64.9 mV, so its 2.2 mV sigma is 0.035 of an
+       index.
+     - n_index_mismatch and p_index_mismatch, 30 samples, 3 sigma 0.111 and 0.084
+   * - M4
+     - Rows that could not fail: ss read -1 by construction with SN from the design's own
+       ss run, ff +1 by the kit's symmetric shifts, eight samples within 0.3 pass a design at
+       twice its budget, and a level set by a current through res_high_po moves 14 % with
+       the sheet, which no corner with nominal passives sees.
+     - medium
+     - SN and SP come from the sense devices alone before design (devices bench). The five
+       corners cross the process with high and low passives. The mismatch rows take 30
+       samples and a 3-sigma statistic. The readings are set by each sense device's size
+       against its current, and no DC current flows in any resistor on their path.
+     - monitor configuration; ``make monitor-crossings`` at each process with the other
+       passives, every index within the limits of its process (Crossings page)
+   * - M5
+     - Switching the monitor's bias copies by their gates kicks VBP (about 16 pF of mirror
+       gates), and every bias of the channel falls to 40 to 65 % for about a microsecond,
+       so the filter would be sampled unsettled. A DC row cannot see it.
+     - medium
+     - PEN switches each copy between the copy and its cascode, so no gate on VBP or VBC
+       moves, and the follower takes its bias from a local copy of the core's reference
+       branch. Drain-side switching alone still moved OUT by 0.61 C at ff_hot, because a copy
+       that stops conducting gains inversion charge from VBP. The copies are now small, their
+       switches turn on over about 2 us, and a PMOS on VBP takes the copies' charge back.
+     - monitor_coupling at every corner of the channel, 0.007 C at most (Monitor switching
+       disturbs the channel, in the design failures)

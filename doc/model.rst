@@ -108,3 +108,16 @@ largest absolute error of the reading. The model bench runs it at each corner as
 the task (trim_code and trim_abs_error_c, code 8 and 0.20, 0.14 and 0.31 C at tt, ss_cold
 and ff_hot in the CI run). The transistor-level trim is the bench ``trim``
 (Datasheet, One-point trim).
+
+Process-corner monitor
+----------------------
+
+model/pitmon_monitor.sv gives PMON from the typical lines and the steps to the slow corner of
+the datasheet (Process-corner monitor). With PEN high and PSEL low it returns
+VN0(T) - n_process SN, with PSEL high VP0(T) - p_process SP, where n_process and p_process
+are the part's own position in indexes (0 typical, -1 the kit's slow corner), and with PEN
+low 0 V. Its task decode takes a reading, the temperature and PSEL and returns the index and
+the class (-1 slow below -0.5, +1 fast above +0.5, 0 otherwise). The module loads its five
+constants from a parameter file, which model.py writes from benches/monitor/lines.inc, the
+file that the monitor's benches read. tests/test_monitor_model.py runs it in Icarus at
+typical and corner parts, at the class boundaries, with PEN low and with T 1.5 C off.

@@ -114,12 +114,17 @@ saturation up to 0.82 V at ss, -40 C.
      - cap_mim_m3_1
      - 44 x 44
      -
-     - Miller capacitor, 3.9 pF
+     - Miller capacitor, 3.9 pF; the side is the instance parameter miller_side
 
 The kit's threshold mismatch is 10.9 mV um for pfet_01v8_lvt, 5.5 mV um for
 nfet_01v8_lvt and 3.4 mV um for nfet_01v8. The offset of A1 and A2 in place is 0.26 mV
 sigma each (offset breakdown at tt, 200 samples, schematic), against 0.33 and 0.40 mV with
 the first mirror (w 64, l 8 in weak inversion). Most of what remains is the native pair.
+
+The side of the Miller capacitor is the instance parameter miller_side, 44 by default, which
+every op-amp of the channel keeps. The process-corner monitor's follower drives the ADC's
+2 pF at unity gain and uses 62 (7.7 pF) for 55 degrees at 125 C (Monitor follower phase
+margin at 125 C, in the design failures).
 
 opamp_p
 -------

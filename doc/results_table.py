@@ -24,6 +24,10 @@ SOURCES = {
     "logic": "logic in Icarus",
     "flow": "routed logic",
     "core": "extracted core alone",
+    "coupling": "transistors",
+    "monitor": "transistors",
+    "monitor_follower": "transistors",
+    "monitor_switching": "transistors",
 }
 
 
@@ -130,15 +134,49 @@ def table(configurations, value_files):
     return simple_table(columns[0], columns[1:])
 
 
+# distance inside the limit, negative outside it
+def margin(row, value):
+    found = []
+    if "min" in row:
+        found.append(value - row["min"])
+    if "max" in row:
+        found.append(row["max"] - value)
+    return min(found)
+
+
+def worst_table(configuration, value_file):
+    """One line a row: its figure nearest the limit over every corner, point and sample."""
+    columns = [("row", "limit", "source", "worst", "where", "points")]
+    values = read_values(value_file)
+    for row in rows(configuration):
+        bench = row["figure"].split(".")[0]
+        if bench not in SOURCES:
+            raise TableError(f"row {row['name']}: no source for bench {bench}")
+        entries = values.get(row["name"], [])
+        if not entries:
+            columns.append((row["name"], limit(row), SOURCES[bench], "not run", "", "0"))
+            continue
+        where, value = min(entries, key=lambda entry: margin(row, entry[1]))
+        columns.append((row["name"], limit(row), SOURCES[bench], f"{value:.4g}", where, str(len(entries))))
+    return simple_table(columns[0], columns[1:])
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser()
     parser.add_argument("--run", nargs=2, action="append", required=True, metavar=("CONFIGURATION", "VALUES_CSV"),
                         help="a configuration and the values.csv of its signoff run")
     parser.add_argument("--commit", required=True, help="the commit that the run was made at")
+    parser.add_argument("--worst", action="store_true",
+                        help="one configuration, each row by its figure nearest the limit, for many corners")
     parser.add_argument("output", type=Path)
     arguments = parser.parse_args(argv)
     try:
-        text = table([pair[0] for pair in arguments.run], [pair[1] for pair in arguments.run])
+        if arguments.worst:
+            if len(arguments.run) != 1:
+                raise TableError("--worst takes one configuration")
+            text = worst_table(*arguments.run[0])
+        else:
+            text = table([pair[0] for pair in arguments.run], [pair[1] for pair in arguments.run])
     except TableError as error:
         print(f"results_table.py: error: {error}", file=sys.stderr)
         return 1

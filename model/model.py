@@ -10,6 +10,9 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 CHANNEL = ROOT / "model" / "pitmon_channel.sv"
 SWEEP = ROOT / "model" / "pitmon_sweep.sv"
+MONITOR = ROOT / "model" / "pitmon_monitor.sv"
+# both models include their parameter-file reader from here
+INCLUDE = ("-I", str(ROOT / "model"))
 EXECUTABLE = "pitmon_model"
 
 NAMES = (
@@ -20,10 +23,17 @@ NAMES = (
     "filter_f0_hz", "filter_q", "clock_hz",
     "out_min_v", "out_max_v",
 )
+MONITOR_NAMES = ("sn", "sp", "vn0", "vn_slope", "vp0", "vp_slope")
 TEMPERATURES = np.arange(-40.0, 126.0)
 CODES = range(16)
 TRIM_FIELDS = ("code", "error_25c", "abs_error_c")
 TIMEOUT_S = 300
+
+# spice suffixes as powers of ten
+SUFFIXES = {"": 0, "f": -15, "p": -12, "n": -9, "u": -6, "m": -3, "k": 3, "meg": 6, "g": 9}
+SPICE_NUMBER = re.compile(r"([-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+))(?:e([-+]?[0-9]+))?([a-z]*)", re.IGNORECASE)
+PARAM = re.compile(r"\.param\s+(.*)", re.IGNORECASE)
+ASSIGNMENT = re.compile(r"([a-z_][a-z_0-9]*)\s*=\s*(\S+)\s*", re.IGNORECASE)
 
 # vvp exits with 0 after its own run-time errors, so its log is read as well
 FAILURE = re.compile(r"^(VVP ERROR|ERROR|FATAL|SORRY|WARNING)\b|: warning:", re.MULTILINE | re.IGNORECASE)
@@ -64,22 +74,22 @@ def compile_model(folder):
     folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     executable = folder / EXECUTABLE
-    run_tool(["iverilog", "-g2012", "-o", executable, CHANNEL, SWEEP], folder)
+    run_tool(["iverilog", "-g2012", *INCLUDE, "-o", executable, CHANNEL, SWEEP], folder)
     if not executable.is_file():
         raise ModelError(f"iverilog wrote no {executable}")
     return executable
 
 
-def write_parameters(path, parameters):
-    missing = [name for name in NAMES if name not in parameters]
+def write_parameters(path, parameters, names=NAMES):
+    missing = [name for name in names if name not in parameters]
     if missing:
         raise ModelError(f"missing parameters: {', '.join(missing)}")
-    unknown = sorted(set(parameters) - set(NAMES))
+    unknown = sorted(set(parameters) - set(names))
     if unknown:
         raise ModelError(f"unknown parameters: {', '.join(unknown)}")
 
     lines = []
-    for name in NAMES:
+    for name in names:
         try:
             value = float(parameters[name])
         except (TypeError, ValueError):
@@ -112,6 +122,54 @@ def number(path, line, text):
     if not math.isfinite(value):
         raise ModelError(f"{path}:{line}: not a finite number: {text!r}")
     return value
+
+
+def spice_number(path, line, text):
+    match = SPICE_NUMBER.fullmatch(text)
+    if not match:
+        raise ModelError(f"{path}:{line}: not a number: {text!r}")
+    significand, exponent, suffix = match.groups()
+    if suffix.lower() not in SUFFIXES:
+        raise ModelError(f"{path}:{line}: unknown suffix {suffix!r} in {text!r}")
+
+    # the suffix joins the exponent, to round only once
+    value = float(f"{significand}e{int(exponent or 0) + SUFFIXES[suffix.lower()]}")
+    if not math.isfinite(value):
+        raise ModelError(f"{path}:{line}: not a finite number: {text!r}")
+    return value
+
+
+def read_spice_parameters(path):
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise ModelError(f"cannot read {path}: {error.strerror}") from None
+
+    values = {}
+    for line, row in enumerate(text.splitlines(), start=1):
+        match = PARAM.fullmatch(row.strip())
+        if not match:
+            continue
+        rest = match.group(1)
+        position = 0
+        while position < len(rest):
+            assignment = ASSIGNMENT.match(rest, position)
+            if not assignment:
+                raise ModelError(f"{path}:{line}: not a name=value pair: {rest[position:]!r}")
+            name = assignment.group(1).lower()
+            if name in values:
+                raise ModelError(f"{path}:{line}: parameter '{name}' is given twice")
+            values[name] = spice_number(path, line, assignment.group(2))
+            position = assignment.end()
+    return values
+
+
+def write_monitor_parameters(path, lines):
+    constants = read_spice_parameters(lines)
+    missing = [name for name in MONITOR_NAMES if name not in constants]
+    if missing:
+        raise ModelError(f"{lines}: missing parameters: {', '.join(missing)}")
+    return write_parameters(path, {name: constants[name] for name in MONITOR_NAMES}, MONITOR_NAMES)
 
 
 def parse_sweep(path, lines):

@@ -128,7 +128,7 @@ def test_step_decays_with_the_poles(tmp_path, f0, q):
     bench = tmp_path / "step_bench.sv"
     bench.write_text(STEP_BENCH)
     executable = tmp_path / "step_bench"
-    model.run_tool(["iverilog", "-g2012", "-o", executable, model.CHANNEL, bench], tmp_path)
+    model.run_tool(["iverilog", "-g2012", *model.INCLUDE, "-o", executable, model.CHANNEL, bench], tmp_path)
     parameters = straight(filter_f0_hz=f0, filter_q=q)
     path = model.write_parameters(tmp_path / "step.par", parameters)
     log = model.run_tool(["vvp", "-n", executable, f"+parameters={path}"], tmp_path)
@@ -308,7 +308,7 @@ def test_bad_trim_output_is_refused(tmp_path, fault):
 
 
 def test_model_compiles_without_warnings(tmp_path):
-    result = subprocess.run(["iverilog", "-g2012", "-Wall", "-o", str(tmp_path / "pitmon_model"),
+    result = subprocess.run(["iverilog", "-g2012", "-Wall", *model.INCLUDE, "-o", str(tmp_path / "pitmon_model"),
                              str(model.CHANNEL), str(model.SWEEP)], capture_output=True, text=True)
     assert result.returncode == 0, result.stderr
     assert result.stdout + result.stderr == ""

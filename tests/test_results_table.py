@@ -97,3 +97,54 @@ def test_output_names_its_run(tmp_path):
 def test_a_row_with_samples_runs_at_tt_only(tmp_path):
     found = lines(tmp_path, ["low,tt sample 1,0.31,V,x"])
     assert "not run" not in found["low"]
+
+
+WORST = """
+[[spec]]
+name = "index_tt"
+figure = "monitor.n_index"
+min = -0.3
+max = 0.3
+
+[[spec]]
+name = "index_ss"
+figure = "monitor.n_index"
+max = -0.7
+
+[[spec]]
+name = "absent"
+figure = "monitor.p_index"
+min = 0.7
+"""
+
+
+def worst_lines(tmp_path, values):
+    configuration = tmp_path / "corner_monitor.toml"
+    configuration.write_text(WORST)
+    path = tmp_path / "values.csv"
+    path.write_text("row,where,value,unit,netlist\n" + "".join(f"{line}\n" for line in values))
+    return {line.split()[0]: line for line in results.worst_table(configuration, path).splitlines()[3:-1]}
+
+
+@pytest.mark.parametrize("order", [(0.1, -0.25), (-0.25, 0.1)])
+def test_worst_of_a_window_is_nearest_either_bound(tmp_path, order):
+    found = worst_lines(tmp_path, [f"index_tt,tt temp={index},{value},,x" for index, value in enumerate(order)])
+    assert "-0.25" in found["index_tt"].split()
+    assert found["index_tt"].split()[-1] == "2"
+
+
+@pytest.mark.parametrize("order", [(-1.1, -0.89), (-0.89, -1.1)])
+def test_worst_of_an_upper_limit_is_the_highest(tmp_path, order):
+    found = worst_lines(tmp_path, [f"index_ss,ss_high temp={index},{value},,x" for index, value in enumerate(order)])
+    assert "-0.89" in found["index_ss"].split()
+
+
+def test_worst_names_its_point_and_marks_a_row_not_run(tmp_path):
+    found = worst_lines(tmp_path, ["index_ss,ss_high iref_scale=0.97 temp=125,-0.9,,x"])
+    assert "ss_high iref_scale=0.97 temp=125" in found["index_ss"]
+    assert "not run" in found["absent"]
+
+
+def test_worst_refuses_a_garbled_number(tmp_path):
+    with pytest.raises(results.TableError):
+        worst_lines(tmp_path, ["index_ss,ss_high,-0.9x,,x"])

@@ -12,12 +12,18 @@ xdut VDD 0 VBP VBC PEN PSEL PMON corner_monitor
 cadc PMON 0 2p
 radc PMON 0 10meg
 
+* estimated wire loads, as in the channel
+cw_vbp VBP 0 150f
+cw_vbc VBC 0 150f
+cw_pmon PMON 0 50f
+
 * the follower again, on the monitor's own supply, bias and input, with its loop opened at the
 * output and the same load, the adc and the drain of the monitor's off switch
 xprobe xdut.vddf 0 xdut.vbp_local xdut.vbc_local xdut.fin probe_inn probe_out opamp_n miller_side=62
 vinject probe_inn probe_out dc 0 ac 1
 cprobe probe_out 0 2p
 rprobe probe_out 0 10meg
+cw_probe probe_out 0 50f
 xprobe_off probe_out xdut.en_b 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 .control

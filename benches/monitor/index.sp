@@ -15,6 +15,11 @@ xdut VDD 0 VBP VBC PEN PSEL PMON corner_monitor
 cadc PMON 0 2p
 radc PMON 0 10meg
 
+* estimated wire loads, as in the channel
+cw_vbp VBP 0 150f
+cw_vbc VBC 0 150f
+cw_pmon PMON 0 50f
+
 * typical lines at the die temperature, and the steps to the slow corner
 bline_n line_n 0 v={vn0} + {vn_slope}*(temper - 27)
 bline_p line_p 0 v={vp0} + {vp_slope}*(temper - 27)

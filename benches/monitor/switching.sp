@@ -14,6 +14,11 @@ xdut VDD_MONITOR 0 VBP VBC PEN PSEL PMON corner_monitor
 cadc PMON 0 2p
 radc PMON 0 10meg
 
+* estimated wire loads, as in the channel
+cw_vbp VBP 0 150f
+cw_vbc VBC 0 150f
+cw_pmon PMON 0 50f
+
 .options method=gear reltol=1e-5
 
 .control

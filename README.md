@@ -6,8 +6,9 @@ signal to the chip's ADC, from a 1.62 to 1.98 V supply. A 1:8 substrate pnp pair
 difference of about 182 uV/C. A three-op-amp instrumentation amplifier subtracts a fixed
 base taken from the 0.9 V reference before most of its gain, so that the span can use the
 ADC's window, and a Fleischer-Laker switched-capacitor biquad (1 kHz, Q 0.707, clocked at
-256 kHz) filters the result. Every block is transistors in hand-written SPICE on the
-SKY130 kit.
+256 kHz) filters the result. A process-corner monitor beside the sensor tells the chip
+whether its NMOS and its PMOS are slow, typical or fast, on a pin of its own (PMON). Every
+block is transistors in hand-written SPICE on the SKY130 kit.
 
 ```
                                   CODE[3:0] LOAD RST_N
@@ -29,6 +30,14 @@ SKY130 kit.
           +--------|->| G1 4.75, G2 7.56 |           | FL biquad   |
                    |  +------------------+           | A, B op-amps|
                    +-------------------------------->+-------------+
+
+          VBP, VBC from the sensor core
+                 |
+       +---------v---------+
+  PEN ->| corner_monitor    |--> PMON
+ PSEL ->| NMOS, PMOS sense  |
+       | opamp_n follower  |
+       +-------------------+
 ```
 
 The offset DAC takes its code from the register of the control logic (rtl/pitmon_ctrl.sv,
@@ -111,19 +120,23 @@ Runs outside CI, whose results are recorded in doc/:
 | `make tolerance` | the clocked benches at tt with every step halved and with a tenth of the reltol | doc/clocked.rst |
 | `make agreement` | after `make signoff`, each channel run's reading beside the linearity transfer at its point | doc/clocked.rst |
 | `make opamps`, `make clocks`, `make filter`, `make codes` | block decks in benches/blocks | doc/opamps.rst, doc/filter.rst, doc/amplifier.rst |
+| `make monitor-constants` | the monitor's sense devices alone at the five corners and the monitor at tt over temperature, into benches/monitor/lines.inc | doc/corner_monitor.rst |
+| `make monitor-plot` | the monitor's indexes at the five corners over temperature, and their plot | doc/datasheet.rst |
+| `make monitor-crossings` | the monitor's benches at each process with the other passives | doc/crossings.rst |
 
 ## Layout of the project
 
 | path | content |
 |---|---|
-| circuits/ | one block a file: sensor_core, opamp_n, opamp_p, offset_dac, ina, filter, clock_gen, the analog channel pitmon_analog, the control logic's co-simulation view pitmon_ctrl, and the channel pitmon |
+| circuits/ | one block a file: sensor_core, opamp_n, opamp_p, offset_dac, ina, filter, clock_gen, corner_monitor, the analog channel pitmon_analog, the control logic's co-simulation view pitmon_ctrl, and the channel pitmon |
 | rtl/ | pitmon_ctrl.sv, the control logic |
 | flow/ | run.sh, which takes the control logic through the stock OpenROAD flow, with its configuration, constraints and hooks |
 | layout/ | sensor_core.tcl, the Magic script that draws the sensor core from the kit's device generators |
 | benches/ | ngspice decks and command benches of the signoff rows, their post scripts |
 | benches/blocks/ | block decks and scripts for the op-amp, clock, filter, offset and headroom runs |
 | benches/logic/ | the control logic's self-checking testbench and reset test in Icarus |
-| model/ | pitmon_channel.sv, the real-number channel model, with its sweep and trim bench pitmon_sweep.sv and model.py, which builds and runs it; fit.py, the best-fit extractor |
+| benches/monitor/ | the process-corner monitor's decks, and lines.inc, its steps and typical lines (written by `make monitor-constants`) |
+| model/ | pitmon_channel.sv, the real-number channel model, with its sweep and trim bench pitmon_sweep.sv and model.py, which builds and runs it; pitmon_monitor.sv, PMON and the decode of the process-corner monitor; fit.py, the best-fit extractor |
 | signoff/ | configurations, the locked limits, pending; signoff/crossings holds the crossing corners, outside CI |
 | tests/ | pytest cases; tests/cases holds inputs that the project writes, tests/faults the planted faults |
 | doc/ | datasheet, design review, block pages, crossing and clocked-bench records, design failures |
@@ -132,10 +145,10 @@ Runs outside CI, whose results are recorded in doc/:
 |---|---|
 | schematic | circuits/*.spice |
 | layout script (sensor core) | layout/sensor_core.tcl |
-| model | model/pitmon_channel.sv (Icarus Verilog 13, -g2012) |
+| model | model/pitmon_channel.sv and model/pitmon_monitor.sv (Icarus Verilog 13, -g2012, -I model) |
 | logic | rtl/pitmon_ctrl.sv; in the channel benches through d_cosim (circuits/pitmon_ctrl.spice) |
 | flow | flow/run.sh (flow/config.mk, flow/pitmon_ctrl.sdc) |
-| benches | benches/*.sp, and the command benches linearity.py, stability.py, channel.py, model.py, trim.py, logic.py (benches/logic/*.sv) and flow.py |
+| benches | benches/*.sp, benches/monitor/*.sp, and the command benches linearity.py, stability.py, channel.py, model.py, trim.py, logic.py (benches/logic/*.sv) and flow.py |
 
 ## Departures from the block table
 
@@ -145,4 +158,7 @@ Runs outside CI, whose results are recorded in doc/:
 | ina offset pair R3 | OUT = VOCM + G2 (VA - VB) - (R2/R3)(VOCM - VOFF) | R3 from VOFF on the inverting side, its match to VSS on the non-inverting side, so OUT = VOCM + G2 (VA - VB) - (R2/R3) VOFF | no divider node carries signal current through R3 |
 | opamp_p ports | VDD VSS VBP VBC INP INN OUT | two more, TAIL (the input pair's common source) and WELL (the pair's well) | the filter ties the well to the tail so that VDD ripple stays off its virtual grounds; A3 and the VOFF follower tie it to VDD, since their inputs sit near 0.3 V |
 | settled-start, ripple and power runs | the whole channel | the analog channel (pitmon_analog), its code held by the bench at the register's reset value | the logic raises READY only 512 cycles after reset, and only one Icarus co-simulation can run in an ngspice process; the supply-ramp runs and the code-load run carry the logic |
-| supply current | the whole channel | the analog channel | the co-simulated logic draws no current; the flow's power report in the sign-off run of the results above gives the logic 0.33 to 0.50 uW |
+| supply current | the whole channel | the analog channel, with the process-corner monitor on and reading the PMOS | the co-simulated logic draws no current; the flow's power report in the sign-off run of the results above gives the logic 0.33 to 0.50 uW |
+| monitor figures | monitor.pm_deg, monitor.settle_us, monitor.idd_on_ua, monitor.idd_off_ua | monitor_follower.pm_deg and monitor_switching.settle_us, idd_on_ua, idd_off_ua | one bench a figure group, so that the swept index runs carry no transient |
+| opamp_n | one set of sizes | the side of the Miller capacitor is an instance parameter, 44 by default and 62 in the monitor's follower | the follower drives the ADC's 2 pF at unity gain |
+| PEN and PSEL in the channel's benches | not given | held low, except in the power bench (both high) and the coupling bench (edges) | the temperature is read with the monitor off, and monitor_coupling compares the two states |

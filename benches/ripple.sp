@@ -90,6 +90,8 @@ alterparam summing_a = $&summing_a_v
 alterparam summing_b = $&summing_b_v
 reset
 
+* reset clears the save list, so it is given again for the measured run
+save v(out_quiet) v(out_test)
 tran 10n 599.609375u 0 20n
 
 * adc samples, 100 ns before each clock edge that ends phase 2, over the last 0.5 ms

@@ -172,8 +172,8 @@ Process-corner monitor
 The monitor's configuration crosses each process with one set of passives (ss and fs with
 high, ff and sf with low). ``make monitor-crossings`` runs its three benches at each process
 with the other passives, at -40, 27 and 125 C, and the index bench also at 1.62 and 1.98 V and
-IREF at 0.97 and 1.03 of 2 uA (extracted sensor core, monitor schematic, the monitor of the
-commit that added its charge return). Each index stays within the limit of its process.
+IREF at 0.97 and 1.03 of 2 uA (extracted sensor core, monitor schematic, commit a7295d4).
+Each index stays within the limit of its process.
 
 ==========  ================  ================  ===========  ============  ============
 crossing    NMOS index        PMOS index        margin deg   settling us   current uA

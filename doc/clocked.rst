@@ -419,22 +419,24 @@ CPU time in CI
 --------------
 
 The table gives the CPU time of each bench in the run of .ci/run on a clean clone at commit
-7ca1091 (8 cores, one thread per ngspice run), read from /proc every half second during the
+42fc0a6 (8 cores, one thread per ngspice run), read from /proc every half second during the
 run by ``benches/blocks/cpu_time.py sample`` and summed by run folder with
-``benches/blocks/cpu_time.py table``. The run took 1355 s (22.6 minutes) from start to end.
+``benches/blocks/cpu_time.py table``. The run took 1628 s (27.1 minutes) from start to end.
 
 =========================  ====  =======
 bench                      runs  CPU min
 =========================  ====  =======
-channel                    6     50.1
-linearity                  11    28.6
-trim                       8     22.5
-ripple                     4     9.2
-model                      3     7.9
-model, planted fault       3     8.4
-stability                  3     0.2
-stability, planted fault   3     7.2
-power                      1     0.8
+channel                    6     60.4
+linearity                  11    27.2
+trim                       8     21.6
+ripple                     4     13.3
+model                      3     8.0
+model, planted fault       3     8.0
+coupling                   3     6.1
+stability                  3     0.4
+stability, planted fault   3     9.3
+corner monitor benches     119   1.9
+power                      1     0.9
 flow                       1     0.8
 ina                        3     0.2
 noise                      3     0.2
@@ -442,13 +444,17 @@ logic                      1     0.0
 logic, planted fault       1     0.0
 core (sensor_core)         3     0.0
 other processes                  1.1
-total                            137.2
+total                            159.4
 =========================  ====  =======
 
 The four channel runs at a corner's own temperature (tt twice, for two rows, ss_cold and
-ff_hot) take 40.6 of the channel's 50.1 minutes, the code-load run 6.5 and the three that
-start settled 3.0. The code-load run shares the run of the -40 C reading, which sign-off
-starts first among the channel's runs, 4 minutes into the sign-off run. A run of the
+ff_hot) take 49.1 of the channel's 60.4 minutes, the code-load run with the -40 C reading
+10.1 and the run at 125 C 1.3. The process-corner monitor in the channel's netlist, held off,
+adds about 20 % to every channel run (a settled run at tt, 125 C took 69.8 CPU s with it and
+58.0 s without, in scratch runs at commit a7295d4), and it accounts for most of the rise from
+the earlier run at commit 7ca1091 (137.2 CPU minutes over 22.6 minutes), with the coupling
+bench and the monitor's own configuration. That puts CI about 6 % over the 150 CPU minutes
+that the project allows, which leave a 2-core machine room within 120 minutes. A run of the
 linearity, model or trim bench takes 2.1 to 2.9 CPU minutes, most of it in the linearity
 filter deck, which each of them runs once. "Other processes" are pytest, signoff itself, and
 the layout checks and extraction of the sensor core. The run before the control logic, at

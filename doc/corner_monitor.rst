@@ -106,7 +106,7 @@ Typical lines
 -------------
 
 The monitor at tt, 1.8 V and 2 uA, run at eight temperatures from -40 to 125 C and fitted
-with straight lines (``make monitor-constants``), reads
+with straight lines (``make monitor-constants`` at commit a7295d4), reads
 
     VN0(T) = 473.39 mV - 0.9662 mV/C x (T - 27 C)
 
@@ -118,8 +118,8 @@ benches/blocks/monitor_constants.py from those two runs, and the benches read it
 Budgets
 -------
 
-Each index has half a step (0.5) to the decode's thresholds. Its parts, as the schematic
-runs of the monitor's configuration give them:
+Each index has half a step (0.5) to the decode's thresholds. Its parts, from the monitor's
+configuration in the CI run at commit 42fc0a6 (monitor schematic, extracted sensor core):
 
 ======================================  ==========  ==========  ======
 part                                    NMOS        PMOS        budget

@@ -206,7 +206,7 @@ sampling kick must leave at least 0.3 us.
 Results
 -------
 
-Every figure below comes from one run of .ci/run on a clean clone at commit 7ca1091, whose
+Every figure below comes from one run of .ci/run on a clean clone at commit 42fc0a6, whose
 ``signoff run signoff/pitmon.toml`` simulates the extracted sensor core with the schematics
 of every other block, and whose ``signoff run signoff/sensor_core.toml`` judges the extracted
 core alone. tt is 1.8 V and 27 C, ss_cold the slow process at 1.62 V and -40 C with high
@@ -439,9 +439,9 @@ item                        value
 ==========================  ==========================================================
 PMON with PEN high          0.30 to 0.86 V
 PMON with PEN low           VSS
-settling after PEN or PSEL  within 1 mV of its level after 13.1 us (20 us allowed)
+settling after PEN or PSEL  within 1 mV of its level after 13.0 us (20 us allowed)
 supply current, PEN high    56.6 uA at tt, 1.8 V, 27 C (53.9 to 59.6 uA over corners and temperature)
-supply current, PEN low     under 0.001 uA at 125 C
+supply current, PEN low     0.003 uA at tt, 27 C, at most 0.023 uA at 125 C
 IREF                        within 3 % of 2 uA
 die temperature T           within 1.5 C of the true value
 ==========================  ==========================================================
@@ -469,18 +469,20 @@ A 1.5 C error in T moves the NMOS index by 0.095 and the PMOS index by 0.056. A 
 IREF moves them by up to 0.09 and 0.03, and the supply within its range by 0.02 and 0.015. The
 model (model/pitmon_monitor.sv) gives PMON from the same lines and has the decode as a task.
 
-Every figure of the table below comes from one run of ``signoff run
-signoff/corner_monitor.toml`` (extracted sensor core, monitor schematic) with five corners
+Every figure of the table below comes from the ``signoff run signoff/corner_monitor.toml``
+of the same run of .ci/run (extracted sensor core, monitor schematic), with five corners
 at 1.8 V and 27 C: tt, ss with high resistors and capacitors, ff with low, sf with low and
 fs with high. Each index row is swept over -40, 27 and 125 C, 1.62 and 1.98 V and IREF at
 0.97 and 1.03 of 2 uA, and the phase margin and settling rows over temperature too. The
-mismatch rows give the mean less and plus 3 sigma of 30 fixed-seed samples at tt. The table
-is written by doc/results_table.py from the run's values.csv.
+mismatch rows give the mean less and plus 3 sigma of 30 fixed-seed samples at tt, their two
+points. Each row shows its figure nearest the limit and where it was taken. The table is
+written by doc/results_table.py from the run's values.csv.
 
 .. include:: corner_monitor_results.rst
 
 The channel's row monitor_coupling, in the results above, compares OUT with and without
 PEN and PSEL edges at the ADC's instant. The plot gives both indexes at the five corners
-over temperature at 1.8 V and 2 uA (``make monitor-plot``, schematic of the monitor).
+over temperature at 1.8 V and 2 uA (``make monitor-plot`` at commit a7295d4, schematic of the
+monitor, extracted sensor core).
 
 .. image:: corner_monitor_index.png

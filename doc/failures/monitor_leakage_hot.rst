@@ -9,4 +9,6 @@ enable switches between each copy and its sense device, the supply switch of the
 and the inverters that buffer PEN and PSEL.
 
 Those devices are now at l 0.5. Their resistance is of no account at the monitor's microamps
-and microsecond edges. The disabled current is now under 0.001 uA at 125 C at every corner.
+and microsecond edges. The disabled current then fell under 0.001 uA at 125 C at every
+corner. The monitor as it stands, with the slow gate and the charge return added since,
+draws at most 0.023 uA at 125 C (the CI run at commit 42fc0a6).

@@ -51,7 +51,7 @@ and every bench that reports degrees reads OUT through it.
 
 ## Results
 
-Figures from one run of .ci/run on a clean clone at commit 7ca1091, whose
+Figures from one run of .ci/run on a clean clone at commit 42fc0a6, whose
 `signoff run signoff/pitmon.toml` simulates the typical corner (tt, 1.8 V, 27 C unless a
 temperature is given) with the sensor core as its extracted layout and every other block as
 its schematic (transistors, estimated wire loads), and the control logic co-simulated in
@@ -61,7 +61,7 @@ compares the real-number model with the transistors, the logic rows come from th
 own testbench and from its routed layout, and the trim row is a stretch row over 8 mismatch
 samples. doc/datasheet.rst gives every row at the ss_cold and ff_hot corners too. CI runs
 every bench at every corner on each landing, and signoff/pending lists every row and part
-that is not met or not built yet. That run took 22.6 minutes and 137 CPU minutes on 8 cores.
+that is not met or not built yet. That run took 27.1 minutes and 159 CPU minutes on 8 cores.
 
 | row | bench | limit | tt figure |
 |---|---|---|---|
@@ -72,8 +72,9 @@ that is not met or not built yet. That run took 22.6 minutes and 137 CPU minutes
 | ina_nonlinearity | ina | at most 0.1 % | 0.00026 % |
 | noise (estimate) | noise | at most 0.1 C rms | 0.060 C rms |
 | supply_ripple | ripple | at most 0.25 C | 0.043 C |
+| monitor_coupling | coupling, PEN and PSEL edges | at most 0.05 C | 0.0025 C |
 | pm_* (nine loops) | stability | at least 55 deg | 66.2 deg (filter op-amp B, phase 1) |
-| supply_current | power | at most 350 uA | 233.7 uA |
+| supply_current (process-corner monitor on) | power | at most 350 uA | 290.3 uA |
 | reading_typical | channel at -40, 27, 125 C | at most 2.0 C | 0.01, 0.21, 0.06 |
 | model_agreement | model | at most 0.2 C | 0.041 C |
 | logic_bench, logic_reset | logic | 0 failures, 0 unknown outputs | 0, 0 |
@@ -84,6 +85,22 @@ that is not met or not built yet. That run took 22.6 minutes and 137 CPU minutes
 | load_step, load_settled | channel, code-load run at -40 C | 12 to 20 mV, at most 0.3 mV | 16.01 mV, 0.0006 mV |
 | trimmed_error (stretch) | trim, 8 samples | at most 1.5 C | 1.13 C |
 | core_nonlinearity (sensor_core, extracted) | core | at most 0.4 C | 0.118 C |
+
+The process-corner monitor has a configuration of its own, signoff/corner_monitor.toml, with
+five corners (tt; ss and fs with high passives; ff and sf with low), every index row swept
+over -40 to 125 C, 1.62 to 1.98 V and IREF within 3 %. Its figures from the same run (extracted
+sensor core, monitor schematic), each the worst over its sweep:
+
+| row | limit | figure |
+|---|---|---|
+| NMOS and PMOS index at tt | -0.3 to 0.3 | 0.115, -0.049 |
+| index at ss, ff (NMOS, PMOS) | at most -0.7, at least 0.7 | -0.878, -0.915; 0.880, 1.105 |
+| index at sf, fs (NMOS fast at sf) | beyond 0.7 on the right side | 1.686, -0.925; -1.687, 0.908 |
+| index move for T 1.5 C off | at most 0.2 | 0.095 |
+| index over mismatch, 3 sigma of 30 samples | at most 0.15 | 0.111, 0.084 |
+| follower phase margin | at least 55 deg | 59.6 deg |
+| PMON settling after PEN or PSEL | at most 20 us | 13.0 us |
+| current enabled, disabled (tt) | at most 60 uA, 0.5 uA | 56.6 uA, 0.0027 uA |
 
 The noise figure is an estimate: ngspice has no periodic noise analysis, so it adds a
 `.noise` run of the continuous-time path to the filter's sampled kT/C, the amplifier noise

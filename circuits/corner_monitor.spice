@@ -31,12 +31,12 @@ xncc_a vn VBC ncs VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=1 ad=3.48 as=3.48 pd=24
 xncc_b vn VBC ncs VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
 xns vn vn VSS VSS sky130_fd_pr__nfet_01v8 w=100 l=1 nf=10 ad=29 as=29 pd=200.58 ps=200.58 $ weak inversion, 100 um2 for 0.44 mv sigma
 
-* pmos sense, 6 ua
+* pmos sense, 6.5 ua
 xpc pc VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=6 l=2.5 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ three times the core's w/l in 15 um2, since 1 % moves the pmos index by 0.01
 xpsw pc gate_b pcs VDD sky130_fd_pr__pfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ wide enough that the copy stays saturated at 1.62 v
 xpcc_a vp VBC pcs VDD sky130_fd_pr__pfet_01v8_lvt w=36 l=1 ad=10.44 as=10.44 pd=72.58 ps=72.58
 xpcc_b vp VBC pcs VDD sky130_fd_pr__pfet_01v8_lvt w=36 l=1 ad=10.44 as=10.44 pd=72.58 ps=72.58
-xps VSS VSS vp vp sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=4 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ own well on its source, so vdd sets no body bias; 6 ua keeps vp within 0.30 to 0.85 v
+xps VSS VSS vp vp sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=4 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ own well on its source, so vdd sets no body bias; the current keeps vp within 0.30 to 0.86 v
 
 * follower bias, a copy into the core's reference branch again
 xbc bc VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1.7 l=2.5 ad=0.49 as=0.49 pd=3.98 ps=3.98 $ 1.8 ua, the follower at 0.9 of its current for the 60 ua budget

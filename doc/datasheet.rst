@@ -427,7 +427,7 @@ Process-corner monitor
 ----------------------
 
 The monitor tells the chip whether its NMOS and its PMOS are slow, typical or fast. A
-diode-connected nfet_01v8 (w 100, l 1) at 2 uA and a pfet_01v8 (w 40, l 0.15) at 6 uA, both
+diode-connected nfet_01v8 (w 100, l 1) at 2 uA and a pfet_01v8 (w 40, l 0.15) at about 6.5 uA, both
 fed by cascoded copies of the sensor core's mirror, give voltages that carry their
 thresholds. PSEL selects one of them, and an opamp_n follower drives it onto PMON. A process
 corner does not change in the field, so the reading is taken once, at the one-point trim,
@@ -440,7 +440,7 @@ item                        value
 PMON with PEN high          0.30 to 0.86 V
 PMON with PEN low           VSS
 settling after PEN or PSEL  within 1 mV of its level after 13.0 us (20 us allowed)
-supply current, PEN high    56.6 uA at tt, 1.8 V, 27 C (53.9 to 59.6 uA over corners and temperature)
+supply current, PEN high    56.6 uA at tt, 1.8 V, 27 C (53.9 to 59.5 uA over corners and temperature)
 supply current, PEN low     0.003 uA at tt, 27 C, at most 0.023 uA at 125 C
 IREF                        within 3 % of 2 uA
 die temperature T           within 1.5 C of the true value

@@ -65,7 +65,8 @@ branch is cut is fully inverted. Both charges come from VBP and VBC, which set e
 the channel. The channel's output is moved by the net charge that reaches VBP and VBC more
 than by the peak it causes. With the same 2.5 mV peak on VBP at ff, 125 C, a monitor whose
 net charge on VBP was a tenth (0.3 against 3.1 mV us) moved OUT by 0.006 C against 0.025 C
-(Monitor switching disturbs the channel, in the design failures). So the switches sit between
+(scratch runs of the schematic with the extracted core, Monitor switching disturbs the
+channel, in the design failures). So the switches sit between
 copy and cascode, the copies are as small as their accuracy allows, and a PMOS on VBP whose
 source and drain rise as the copies start takes back their charge. The slow edges keep the
 peak low as well. The channel's row monitor_coupling holds the result at every corner.
@@ -74,7 +75,9 @@ Sense geometry
 --------------
 
 The kit's corners move the threshold of a long device by about 15 mV (NMOS) and 10 mV
-(PMOS). At a low current density the gate-source voltage falls by 1 to 2.5 mV/C, so an error
+(PMOS). The figures of this paragraph come from scratch runs of the devices alone (the
+kit's models, one deck a corner and temperature, outside the project). At a low current
+density the gate-source voltage falls by 1 to 2.5 mV/C, so an error
 of 1.5 C in the temperature used for the typical line moves the index by 1.5 times the drift
 over the step. A long PMOS was set aside. At l 16 and 1 uA its step is 10.2 mV and its drift
 1.32 mV/C, which gives 0.19 of an index for 1.5 C and 0.29 for a 3 % change of IREF, and its
@@ -85,8 +88,8 @@ changes with temperature (index 0.52 at 125 C, w 400, l 0.15), while at l 1 the 
 indexes stay within 0.02 of -1 and +1 from -40 to 125 C at 1.8 V and 2 uA.
 
 The steps to the slow corner were fixed before the block was designed, from the sense devices
-alone at their geometry and current (benches/monitor/devices.sp, ``make monitor-constants``,
-27 C):
+alone at their geometry and current (benches/monitor/devices.sp, ``make monitor-constants``
+at commit a7295d4, 27 C, the kit's device models):
 
 ==========  ===============  ===============  ================  =================
 corner      NMOS VGS (mV)    NMOS step (mV)   PMOS VSG (mV)     PMOS step (mV)

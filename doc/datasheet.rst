@@ -432,7 +432,8 @@ fed by cascoded copies of the sensor core's mirror, give voltages that carry the
 thresholds. PSEL selects one of them, and an opamp_n follower drives it onto PMON. A process
 corner does not change in the field, so the reading is taken once, at the one-point trim,
 where the die temperature is known, and kept. A later reading must use the trimmed
-temperature.
+temperature. The table gives the monitor's configuration in the run of .ci/run at commit
+df4ec90 (monitor schematic, extracted sensor core), over its five corners and -40 to 125 C.
 
 ==========================  ==========================================================
 item                        value
@@ -466,7 +467,8 @@ taken before design, and the lines come from the monitor at tt (Process-corner m
 Sense geometry and Typical lines).
 
 A 1.5 C error in T moves the NMOS index by 0.095 and the PMOS index by 0.056. A 3 % error of
-IREF moves them by up to 0.09 and 0.03, and the supply within its range by 0.02 and 0.015. The
+IREF moves them by up to 0.09 and 0.03, and the supply within its range by 0.02 and 0.015
+(at tt and 27 C in the same run). The
 model (model/pitmon_monitor.sv) gives PMON from the same lines and has the decode as a task.
 
 Every figure of the table below comes from the ``signoff run signoff/corner_monitor.toml``

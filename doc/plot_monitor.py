@@ -3,7 +3,6 @@
 
 SPEC is the spec folder of a `signoff sim` run of the monitor bench at the five corners over
 temperature, at 1.8 V and the nominal IREF (make monitor-plot)."""
-import re
 import sys
 from collections import defaultdict
 from pathlib import Path
@@ -15,20 +14,17 @@ import matplotlib.pyplot as plt  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches" / "blocks"))
-from monitor_constants import ConstantsError, figure  # noqa: E402
+from monitor_constants import ConstantsError, figure, nominal_runs  # noqa: E402
 
 CORNERS = ("tt", "ss_high", "ff_low", "sf_low", "fs_high")
-FOLDER = re.compile(r"([a-z_]+)_iref_scale_1\.0_temp_(-?[0-9.]+)_vdd_1\.8")
 POINTS_MIN = 3
 
 
 def read(spec):
     curves = defaultdict(list)
-    for run in sorted((Path(spec) / "monitor").iterdir()):
-        match = FOLDER.fullmatch(run.name)
-        if match and match.group(1) in CORNERS:
-            log = run / "run.log"
-            curves[match.group(1)].append((float(match.group(2)), figure(log, "n_index"), figure(log, "p_index")))
+    for corner, temperature, log in nominal_runs(spec):
+        if corner in CORNERS:
+            curves[corner].append((temperature, figure(log, "n_index"), figure(log, "p_index")))
     for corner in CORNERS:
         if len(curves[corner]) < POINTS_MIN:
             raise ConstantsError(f"{spec}: {len(curves[corner])} temperatures at {corner}, at least {POINTS_MIN} expected")

@@ -10,3 +10,8 @@ def load(name, path):
     module = importlib.util.module_from_spec(spec)
     spec.loader.exec_module(module)
     return module
+
+
+# a parameter file with the lines of one name left out
+def without(text, name):
+    return "".join(row + "\n" for row in text.splitlines() if not row.startswith(name + " "))

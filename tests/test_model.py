@@ -5,7 +5,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from loading import load
+from loading import load, without
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -186,10 +186,6 @@ def test_trim_picks_the_nearest_code(executable, tmp_path, name):
     assert result.error_25c == pytest.approx(at_25 / NOMINAL_SLOPE_V_PER_C, abs=1e-6)
     assert result.abs_error_c == pytest.approx(max(abs(v) for v in ends) / NOMINAL_SLOPE_V_PER_C, abs=1e-6)
     assert np.max(np.abs(result.out - line(parameters, T, code))) < 1e-6
-
-
-def without(text, name):
-    return "".join(row + "\n" for row in text.splitlines() if not row.startswith(name + " "))
 
 
 # a zero ptat_2 passes every range check, so only the name check can catch its absence

@@ -101,3 +101,16 @@ def test_include_lines(tmp_path):
     assert ".param vn0=470.00m vn_slope=-1000.0u" in text
     assert ".param vp0=610.00m vp_slope=-2500.0u" in text
     assert "fitted over -40 to 125 c" in text
+
+
+def test_missing_run_folder_fails(tmp_path):
+    with pytest.raises(monitor_constants.ConstantsError, match="monitor"):
+        monitor_constants.lines(tmp_path)
+
+
+def test_nominal_runs_give_every_corner(tmp_path):
+    lines(tmp_path)
+    write_log(tmp_path / "monitor" / "ss_high_iref_scale_1.0_temp_125.0_vdd_1.8", n_index=-1.0, vn_mv=1.0, vp_mv=1.0)
+    found = [(corner, temperature) for corner, temperature, log in monitor_constants.nominal_runs(tmp_path)]
+    assert ("ss_high", 125.0) in found
+    assert sorted(t for corner, t in found if corner == "tt") == [-40.0, 27.0, 125.0]

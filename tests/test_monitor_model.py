@@ -3,7 +3,7 @@ from pathlib import Path
 
 import pytest
 
-from loading import load
+from loading import load, without
 
 ROOT = Path(__file__).resolve().parents[1]
 LINES = ROOT / "benches" / "monitor" / "lines.inc"
@@ -179,10 +179,6 @@ def test_bad_lines_are_refused(tmp_path, fault):
 def test_missing_lines_are_refused(tmp_path):
     with pytest.raises(model.ModelError, match="cannot read"):
         model.write_monitor_parameters(tmp_path / "monitor.par", tmp_path / "absent.inc")
-
-
-def without(text, name):
-    return "".join(row + "\n" for row in text.splitlines() if not row.startswith(name + " "))
 
 
 PARAMETER_FAULTS = {

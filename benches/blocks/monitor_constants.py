@@ -12,7 +12,7 @@ from pathlib import Path
 import numpy as np
 
 FIGURE = re.compile(r"^([a-z_0-9]+)\s*=\s*([-+0-9.eE]+)\s*$")
-LINE_FOLDER = re.compile(r"tt_iref_scale_1\.0_temp_(-?[0-9.]+)_vdd_1\.8")
+NOMINAL_FOLDER = re.compile(r"([a-z_]+)_iref_scale_1\.0_temp_(-?[0-9.]+)_vdd_1\.8")
 REFERENCE_C = 27.0
 
 
@@ -47,15 +47,24 @@ def steps(devices):
             for name, key in (("sn", "vgs_n_mv"), ("sp", "vsg_p_mv"))}
 
 
+def nominal_runs(runs):
+    """Corner, temperature and log of each monitor run at 1.8 V and the nominal IREF."""
+    folder = Path(runs) / "monitor"
+    try:
+        names = sorted(path.name for path in folder.iterdir())
+    except OSError as error:
+        raise ConstantsError(f"{folder}: {error.strerror}") from None
+    for name in names:
+        match = NOMINAL_FOLDER.fullmatch(name)
+        if match:
+            yield match.group(1), float(match.group(2)), folder / name / "run.log"
+
+
 def lines(runs):
     """Least-squares line of each reading against temperature, as its level at 27 C and its slope."""
     folder = Path(runs) / "monitor"
-    points = []
-    for run in sorted(folder.glob("tt_*")):
-        match = LINE_FOLDER.fullmatch(run.name)
-        if match:
-            log = run / "run.log"
-            points.append((float(match.group(1)), figure(log, "vn_mv") * 1e-3, figure(log, "vp_mv") * 1e-3))
+    points = [(temperature, figure(log, "vn_mv") * 1e-3, figure(log, "vp_mv") * 1e-3)
+              for corner, temperature, log in nominal_runs(runs) if corner == "tt"]
     if len({point[0] for point in points}) < 3:
         raise ConstantsError(f"{folder}: {len(points)} runs at tt, 1.8 V and the nominal IREF; a line needs three temperatures")
     temperatures = np.array([point[0] for point in points]) - REFERENCE_C

@@ -161,47 +161,33 @@ Sampling window
 
 OUT takes a kick when the late phase-2 switches connect the damping capacitor, and settles
 during the phase. The ADC must sample OUT late in phase 2, at most 100 ns before the rising
-CLK edge that ends it (1.853 us after the phase starts). The table gives the kick and the
-time after the start of phase 2 at which OUT is back within 0.1 mV of its sampled value, in
-the last phase 2 of the channel bench (schematic with the extracted core, from the sign-off run
-of the results below). The last row is the slowest crossing of process, supply, temperature
-and passives, from ``signoff sim signoff/crossings/pitmon.toml channel --corner
-ss_hot_low_vdd_high_passives --at temp=125`` with the control logic in place. There OUT
-settles 0.32 us before the sample, and a change to the filter, its bias or the ADC's own
-sampling kick must leave at least 0.3 us.
+CLK edge that ends it (1.853 us after the falling CLK edge that starts it). The table gives
+the kick in the last phase 2 of the channel bench (schematic with the extracted core, from
+the sign-off run of the results below). The last row is the slowest crossing of process,
+supply, temperature and passives, from ``signoff sim signoff/crossings/pitmon.toml channel
+--corner ss_hot_low_vdd_high_passives --at temp=125`` with the control logic in place.
 
 .. list-table::
    :header-rows: 1
-   :widths: 24 16 16 20
+   :widths: 40 20
 
    * - corner
      - kick (mV)
-     - settled after (us)
-     - margin to the sample (us)
    * - tt, 27 C
      - +8.3
-     - 0.89
-     - 0.96
    * - tt, 125 C
      - +39.0
-     - 1.28
-     - 0.58
    * - tt, -40 C
      - -14.0
-     - 0.98
-     - 0.87
    * - ss_cold
      - -15.5
-     - 1.20
-     - 0.65
    * - ff_hot
      - +35.5
-     - 0.76
-     - 1.10
    * - ss, 125 C, 1.62 V, high passives
      - +39.2
-     - 1.53
-     - 0.32
+
+The channel bench's time points lie 0.1 us apart with its truncation-error check off, which
+does not resolve the settling after the kick, so no settling time is given.
 
 Results
 -------

@@ -328,13 +328,11 @@ the trim, and D4, D5 and D7 with the control logic.
      - channel bench; its first runs with the logic failed that way on a register that
        never left reset (Co-simulated register never left reset)
    * - D7
-     - At ss, 125 C, 1.62 V with high passives OUT settles only 0.32 us before the ADC
-       samples it.
+     - OUT settles late in phase 2 at ss, 125 C, 1.62 V with high passives.
      - low
-     - The datasheet's sampling window gives this crossing, and no change may leave less
-       than 0.3 us there.
-     - the channel bench at that crossing with the logic in place: settled after 1.53 us,
-       0.32 us before the sample (datasheet, Sampling window)
+     - The datasheet's sampling window gives the kick at this crossing.
+     - figures withdrawn, since the channel bench's 0.1 us time points did not resolve the
+       settling
 
 Review of the process-corner monitor plan
 -----------------------------------------

@@ -14,6 +14,4 @@ is a gain error in any average that includes it. The ADC samples OUT once a peri
 sees the kick.
 
 The channel, ripple and linearity filter decks and the filter block deck now read OUT at
-the sampling instant of the ADC, 100 ns before the clock edge that ends phase 2. That instant is 0.31 to 0.75 us
-after the kick has settled to 0.1 mV in the runs made at tt (27 and 125 C), ss_cold and
-ff_hot.
+the sampling instant of the ADC, 100 ns before the clock edge that ends phase 2.

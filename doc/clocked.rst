@@ -17,23 +17,11 @@ Sampling instant
 OUT is read where the ADC samples it, 100 ns before the rising CLK edge that ends phase 2,
 which is 1.853 us after the falling CLK edge that starts it. The rising edge of P2D connects
 xc_damp, last held at VAG, to OUT, so OUT takes a kick at the start of phase 2 and settles
-during the phase. Every deck that reads OUT uses this instant.
+during the phase. The kick grows with OUT - VAG, so it is largest at 125 C (datasheet,
+Sampling window). Every deck that reads OUT uses this instant.
 
-==============  ==============
-corner          kick at OUT mV
-==============  ==============
-tt, 27 C        +8.4
-tt, -40 C       -14.6
-tt, 125 C       +38.9
-ss_cold         -16.2
-ff_hot          +35.9
-==============  ==============
-
-The kick is taken in the last phase 2 of the channel bench (3 ms from the supply ramp) in
-one ``signoff run signoff/pitmon.toml`` (extracted sensor core, other blocks schematic). It
-grows with OUT - VAG, so it is largest at 125 C. The channel bench's time points lie 0.1 us
-apart with its truncation-error check off, which does not resolve the settling after the
-kick, so no settling time is given.
+The channel bench's time points lie 0.1 us apart with its truncation-error check off, which
+does not resolve the settling after the kick, so no settling time is given.
 
 The channel reading is the mean of the samples of the last 20 periods. The linearity filter
 deck prints the samples of every period after the first two, and the bench fits the settled

@@ -162,10 +162,10 @@ Sampling window
 OUT takes a kick when the late phase-2 switches connect the damping capacitor, and settles
 during the phase. The ADC must sample OUT late in phase 2, at most 100 ns before the rising
 CLK edge that ends it (1.853 us after the falling CLK edge that starts it). The table gives
-the kick in the last phase 2 of the channel bench (schematic with the extracted core, from
-the sign-off run of the results below). The last row is the slowest crossing of process,
-supply, temperature and passives, from ``signoff sim signoff/crossings/pitmon.toml channel
---corner ss_hot_low_vdd_high_passives --at temp=125`` with the control logic in place.
+the kick in the last phase 2 of the channel bench (schematic with the extracted core), from
+the CI run at 7bc46d2. The last row is the slowest crossing of process, supply, temperature
+and passives, from ``signoff sim signoff/crossings/pitmon.toml channel --corner
+ss_hot_low_vdd_high_passives --at temp=125`` at 7bc46d2, with the control logic in place.
 
 .. list-table::
    :header-rows: 1
@@ -186,8 +186,8 @@ supply, temperature and passives, from ``signoff sim signoff/crossings/pitmon.to
    * - ss, 125 C, 1.62 V, high passives
      - +39.2
 
-The channel bench's time points lie 0.1 us apart with its truncation-error check off, which
-does not resolve the settling after the kick, so no settling time is given.
+No settling time is given, because the channel bench does not resolve the settling after
+the kick (Clocked testbenches, Sampling instant).
 
 Results
 -------

@@ -8,8 +8,8 @@ leave the biquad's decay by 22.7 uV rms" (27.8 uV rms at ss_cold). The residual 
 settled-level fit is 20 uV rms. At 125 C and a 1.2 V input the samples jumped by 20 to
 70 uV from one period to the next about a smooth decay.
 
-The late-phase kick at OUT is largest at 125 C and a high output, and it settles only 0.3
-to 0.6 us before the ADC's sample instant. Under trtol 700 the truncation error left that
+The late-phase kick at OUT is largest at 125 C and a high output, and it settles late in
+the phase, shortly before the ADC's sample instant. Under trtol 700 the truncation error left that
 settling to a few time points, and each period's sample came from a differently
 interpolated tail. At the 0.5 V input the samples were also rough, because the sample
 instant fell between time points.

@@ -112,9 +112,9 @@ The project needs ngspice 45 (with d_cosim), the SKY130 kit under `$PDK_ROOT` (s
 Magic, netgen and KLayout for the drawn core, Icarus Verilog 13 (`iverilog -g2012` and `vvp`)
 for the channel model and the control logic, OpenROAD-flow-scripts under `$FLOW_HOME` with
 OpenROAD and Yosys for the logic's layout, GNU make, Python 3.11 or later with NumPy,
-Matplotlib, the klayout module and pytest, and `signoff`, the sign-off tool installed on the machine. Only a last line of `SIGNOFF PASS` from
-`signoff run` is a sign-off. `SIGNOFF OPEN` means that every failing item is listed in
-signoff/pending.
+Matplotlib, the klayout module and pytest, and `signoff`, the sign-off tool installed on the
+machine. Only a last line of `SIGNOFF PASS` from `signoff run` is a sign-off. `SIGNOFF OPEN`
+means that every failing item is listed in signoff/pending.
 
     make channel      # the whole channel, clocked, at tt: 27 C from the supply ramp with the control logic, -40 and 125 C from the settled state, and the code-load run
     make test         # pytest, the core's layout, signoff run on every configuration in signoff/, then signoff/pending
